@@ -1,0 +1,45 @@
+Echela VGA small-signal gain over vcont and bandwidth
+* ---------------------------------------------------------------------------
+* ac.sp : gain range and bandwidth
+* ---------------------------------------------------------------------------
+.include ../spice/vga.spice
+.include fixture.spice
+
+vsp   sp       0  dc {vicm} ac 0.5
+vsn   sn       0  dc {vicm} ac 0.5 180
+vpwr  pwr_src  0  {enable*vdd}
+rpwr  pwr_src  pwr_en  1k
+vfst  fst_src  0  {fastlevel*vdd}
+rfst  fst_src  fast    1k
+
+.control
+* vcont steps of 0.1 V; the source clips at vdd, so the last step is exactly vdd
+set lowest = 1000
+set highest = -1000
+foreach step 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0
+  alterparam vcv = $step
+  reset
+  ac lin 1 10e6 10e6
+  let gain = vdb(dout) - vdb(din)
+  if gain < $lowest
+    set lowest = "$&gain"
+  end
+  if gain > $highest
+    set highest = "$&gain"
+  end
+end
+echo "gain_max_db = $highest"
+echo "gain_min_db = $lowest"
+
+* bandwidth at maximum gain
+alterparam vcv = 0
+reset
+ac dec 50 1e6 5e9
+let gain = vdb(dout) - vdb(din)
+meas ac gain_10m find gain at=10e6
+let edge = gain_10m - 3
+meas ac bw when gain=edge fall=1
+let bw_mhz = bw / 1e6
+echo "bw_mhz = $&bw_mhz"
+.endc
+.end

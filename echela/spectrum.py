@@ -1,0 +1,82 @@
+# ---------------------------------------------------------------------------
+# echela/spectrum.py : two-tone intercept by coherent DFT
+# ---------------------------------------------------------------------------
+"""Two-tone third-order intercept from a transient, over whole difference-tone periods."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+@dataclass
+class TwoTone:
+    input_amplitude: float
+    output_amplitude: float
+    im3_lower: float
+    im3_upper: float
+    iip3_lower: float
+    iip3_upper: float
+
+    @property
+    def gain(self):
+        return self.output_amplitude / self.input_amplitude
+
+    @property
+    def iip3(self):
+        """The worse of the two sidebands."""
+        return min(self.iip3_lower, self.iip3_upper)
+
+
+def tone_amplitude(time, signal, frequency):
+    """Peak amplitude of one frequency on a uniform grid that spans whole periods of it."""
+    phase = np.exp(-2j * np.pi * frequency * time)
+    return 2.0 * abs(np.mean((signal - np.mean(signal)) * phase))
+
+
+def uniform_window(time, signal, start, length, points):
+    """The signal resampled on a uniform grid over [start, start + length)."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise ValueError("time and signal must be one-dimensional and of one length")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not run backwards")
+    if start < time[0] or start + length > time[-1] * (1 + 1e-12):
+        raise ValueError(f"window {start:.4g} to {start + length:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    grid = start + np.arange(points) * (length / points)
+    return grid, np.interp(grid, time, signal)
+
+
+def two_tone(time, vin, vout, f1, f2, start, periods=4, points_per_period=None):
+    """IIP3 per tone, as a peak amplitude in the units of vin.
+
+    The window holds exactly `periods` periods of the difference tone, so the
+    tones and both third-order products fall on exact bins.
+    """
+    low, high = sorted((float(f1), float(f2)))
+    difference = high - low
+    if difference <= 0:
+        raise ValueError("the two tones must differ")
+    if periods < 1 or int(periods) != periods:
+        raise ValueError("periods must be a whole number")
+    length = periods / difference
+    points = int(points_per_period or max(64, int(np.ceil(16 * (2 * high - low) / difference)))) * int(periods)
+    grid, sampled_in = uniform_window(time, vin, start, length, points)
+    _, sampled_out = uniform_window(time, vout, start, length, points)
+
+    inputs = [tone_amplitude(grid, sampled_in, frequency) for frequency in (low, high)]
+    outputs = [tone_amplitude(grid, sampled_out, frequency) for frequency in (low, high)]
+    im3_lower = tone_amplitude(grid, sampled_out, 2 * low - high)
+    im3_upper = tone_amplitude(grid, sampled_out, 2 * high - low)
+    if min(inputs) <= 0 or min(outputs) <= 0:
+        raise ValueError("a tone is missing at the input or the output")
+
+    input_amplitude, output_amplitude = np.mean(inputs), np.mean(outputs)
+    floor = 1e-30
+    return TwoTone(
+        input_amplitude=float(input_amplitude),
+        output_amplitude=float(output_amplitude),
+        im3_lower=float(im3_lower),
+        im3_upper=float(im3_upper),
+        iip3_lower=float(input_amplitude * np.sqrt(output_amplitude / max(im3_lower, floor))),
+        iip3_upper=float(input_amplitude * np.sqrt(output_amplitude / max(im3_upper, floor))),
+    )
