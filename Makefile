@@ -11,7 +11,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES    := tran ac iip3 supply wake
 
-.PHONY: all sheets netlist rtl test check typical clean
+.PHONY: all sheets netlist rtl test check typical blocks headroom clean
 
 all: netlist rtl
 
@@ -52,6 +52,21 @@ typical: all
 	@for bench in $(BENCHES); do \
 	    echo "==== $$bench (tt, schematic)"; \
 	    $(SIGNOFF) sim signoff/vga.toml $$bench --corner tt --schematic || exit 1; \
+	done
+
+# block benches and headroom, outside CI
+BLOCKS     := att cc core cmfbloop bias
+CORNERS    := tt ss ff
+
+blocks: all
+	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \
+	    echo "==== $$bench ($$corner, schematic)"; \
+	    $(SIGNOFF) sim signoff/vga.toml $$bench --corner $$corner --schematic || exit 1; \
+	done; done
+
+headroom: all
+	@for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim signoff/vga.toml headroom --corner $$corner --schematic || exit 1; \
 	done
 
 clean:

@@ -36,31 +36,31 @@ or test that covers it, and its status in this cut.
      - serious
      - vbg and vcas come from Vgs-tracking replicas, input common mode 1.3 V, follower sinks with Vdsat under 0.15 V.
      - function, gain rows at ss; headroom run at tt and ss
-     - STATUS_R1
+     - fixed: replicas in vga_bias; headroom recorded at tt, ss and ff, M1 keeps 0.1 V
    * - R2
      - At ss the maximum gain rises about 2 dB, so a shunt sized at tt reaches only about -3 dB against -5 dB.
      - serious
      - Shunt sized at ss with the input common mode at 1.4 V, ac sweep ends exactly at vdd.
      - gain_min at ss
-     - STATUS_R2
+     - fixed: gain_min -7.5 dB at ss (ac bench, signoff run)
    * - R3
      - The 20 uA reference alone is four times the power-down limit at ff if it keeps flowing, and a bench that feeds it from outside the metered supply hides that.
      - serious
      - The macro opens the iref path with pwr_en; the bench mirrors iref from the metered supply.
      - powerdown at ff (supply bench)
-     - STATUS_R3
+     - fixed: 0.17 uA at ff (supply bench, signoff run)
    * - R4
      - At ss each Cc swings about 1.5 V at wake, so a 40 uA bias branch leaves g 0.5 V low when fast opens.
      - serious
      - Buffers on vbg and vtail_dc source 0.5 mA while fast is high; the wake bench prints the gate and tail error when fast opens.
      - wakeup at ss, wake.gate_err_mv and wake.tail_err_mv
-     - STATUS_R4
+     - fixed: wakeup 329 ns at ss, gate error 4.8 mV and tail error 1.6 mV when fast opens
    * - R5
      - An nMOS switch at a node near 1.2 V does not turn on at 1.62 V and -40 C.
      - serious
      - pMOS switches on the 1.2 V nodes, switch type chosen by node level, on-resistance checked at ss.
      - wakeup at ss; block bench of the coupling
-     - STATUS_R5
+     - fixed: pMOS switches on g (235 ohm at ss, cc block bench), nMOS 100/0.15 on vtail
    * - R6
      - Gain moves about 40 dB/V near 12 dB, so model tables 0.1 V apart put the model IIP3 3.4 dB low.
      - serious
@@ -72,13 +72,13 @@ or test that covers it, and its status in this cut.
      - serious
      - Injection path flat within 0.5 dB and 5 degrees from 10 to 220 MHz. The model's cubic is now taken from two-tone IM3 (case I2).
      - model_iip3; block bench of the injection path
-     - STATUS_R7
+     - open: the injection phase spreads 14 degrees from 10 to 210 MHz (core block bench); cancellation still 7.7 dB at tt
    * - R8
      - A CMFB phase margin of 60 degrees at tt falls to about 45 at ss.
      - moderate
      - Design for 70 degrees at tt, lead capacitors across the sense resistors if needed.
      - cmfb_pm at every corner
-     - STATUS_R8
+     - not built yet: the block bench cmfbloop gives 71 to 76 degrees with a stand-in load; the cmfb bench is pending
    * - R9
      - Planted faults that cannot fail their rows (a redundant strap, Rbt/100 with HD3 at 10 MHz, swapped CMFB inputs read as 240 degrees).
      - moderate
@@ -102,7 +102,7 @@ or test that covers it, and its status in this cut.
      - serious
      - The wake bench prints ready against the settling time, with en just after a clock edge, and two rows hold ready after settling and within 500 ns of en.
      - wake_ready_settled, wake_ready_time
-     - STATUS_I1
+     - fixed: ready 461 ns after en, 131 ns after settling at ss (wake bench, signoff run)
    * - I2
      - A cubic taken from HD3 sees the injection only at 2f, so at a good null the model IIP3 is up to 5 dB off a correct circuit.
      - serious

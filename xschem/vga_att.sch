@@ -19,14 +19,14 @@ C {devices/iopin.sym} -560 -380 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -560 -340 0 0 {name=p8 lab=vss}
 T {Followers
 ------------------------} -200 -700 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} -140 -560 0 0 {name=MFP L=0.15 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -140 -560 0 0 {name=MFP L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -160 -560 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -120 -590 2 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -120 -530 2 0 {name=l11 sig_type=std_logic lab=a_p}
 C {devices/lab_pin.sym} -120 -560 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {31 uA/um keeps a_p near 0.43 V,
-leaving drive for the shunt at ss} -30 -580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -140 -400 0 0 {name=MFN L=0.15 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5 uA/um, square law gives the common-mode
+IM2 that the pinned tail turns into expansion} -30 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -140 -400 0 0 {name=MFN L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -160 -400 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} -120 -430 2 0 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -120 -370 2 0 {name=l15 sig_type=std_logic lab=a_n}
@@ -48,13 +48,13 @@ C {devices/lab_pin.sym} -120 20 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {matches MSP} -30 0 0 0 0.25 0.25 {}
 T {Shunt
 ------------------------} 400 -700 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -560 0 0 {name=MSH L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -560 0 0 {name=MSH L=0.15 W=300 nf=60 mult=1 ad=43.5 as=44.95 pd=317.4 ps=328 nrd=0.0009667 nrs=0.0009667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -560 0 0 {name=l25 sig_type=std_logic lab=vcont}
 C {devices/lab_pin.sym} 480 -590 2 0 {name=l26 sig_type=std_logic lab=a_p}
 C {devices/lab_pin.sym} 480 -530 2 0 {name=l27 sig_type=std_logic lab=a_n}
 C {devices/lab_pin.sym} 480 -560 2 0 {name=l28 sig_type=std_logic lab=vss}
-T {about 11 ohm at ss with vcont = vdd and
-input at 1.4 V, for -29 dB of span} 570 -580 0 0 0.25 0.25 {}
+T {wide for the span against the low follower
+impedance, and for more drive at 12 dB} 570 -580 0 0 0.25 0.25 {}
 T {Wire loads
 ------------------------} 400 -280 0 0 0.35 0.35 {}
 C {devices/capa.sym} 460 -140 0 0 {name=Cwap m=1 value=30f}

@@ -4,11 +4,10 @@
 *------------------------------------------------------------------------------
 .option num_threads=1
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.include /tmp/echela/run_att/vga_att.spice
-.include /tmp/echela/run_att/vga_cc.spice
+.include ../../build/netlist/vga_att.spice
+.include ../../build/netlist/vga_cc.spice
 
-.param vsup    = 1.8
+.param vdd     = 1.8
 .param vicm    = 1.3
 .param vtone   = 0.02
 .param ibias   = 50u
@@ -17,7 +16,7 @@
 *------------------------------------------------------------------------------
 * Supplies and neighbours
 *------------------------------------------------------------------------------
-vdd   vdd    0     {vsup}
+vdd   vdd    0     {vdd}
 vss   vss    0     0
 
 * vbn mirror input, 5 uA/um at L=0.5
@@ -26,7 +25,8 @@ xmbn  vbn    vbn   vss  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2
 + ad=1.45 as=2.9 pd=11.16 ps=22.32 mult=1
 
 vbg   vbg    0     1.15
-vfb   fast_b 0     {vsup}
+vfst  fast   0     0
+vfb   fast_b 0     {vdd}
 
 * AGC DAC through 1 kohm
 vcs   vcs    0     0
@@ -46,7 +46,7 @@ rsn   sn     inn   50
 * Device under test and next stage
 *------------------------------------------------------------------------------
 xatt  inp inn a_p a_n vcont vbn vdd vss vga_att
-xcc   a_p a_n g_p g_n vbg fast_b vdd vss vga_cc
+xcc   a_p a_n g_p g_n vbg fast fast_b vdd vss vga_cc
 
 * core gates M1/M12 and M2/M13
 cgp   g_p    0     {cgate}

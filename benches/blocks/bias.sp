@@ -6,7 +6,7 @@
 .option num_threads=1
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /tmp/echela/run_bias/vga_bias.spice
+.include ../../build/netlist/vga_bias.spice
 
 * ----------------------------------------------------------------
 * Supplies
@@ -87,46 +87,46 @@ save v(vdd) v(iref) v(pwr_en) v(fast) v(vbn) v(vbg) v(vcas) v(vtail_dc) v(vocm) 
 + v(fast_b) v(g_p) v(vtail) v(tail) v(cas_p) i(vdd) i(vm3) i(vatt) i(vota) i(erl)
 tran 0.2n 3u 0 0.5n
 
-meas tran vdd_v     avg v(vdd) from=2.8u to=3u
-meas tran i_pd_a    avg i(vdd) from=0.5u to=0.99u
-meas tran i_on_a    avg i(vdd) from=2.8u to=3u
-meas tran fast_b_pd avg v(fast_b) from=0.5u to=0.99u
-meas tran fast_b_on avg v(fast_b) from=1.05u to=1.14u
-meas tran fast_b_run avg v(fast_b) from=2.8u to=3u
-meas tran vbn_v     avg v(vbn) from=2.8u to=3u
-meas tran vbo_v     avg v(vbo) from=2.8u to=3u
-meas tran vtail_dc_v avg v(vtail_dc) from=2.8u to=3u
-meas tran vbg_v     avg v(vbg) from=2.8u to=3u
-meas tran vcas_v    avg v(vcas) from=2.8u to=3u
-meas tran vocm_v    avg v(vocm) from=2.8u to=3u
-meas tran iref_v    avg v(iref) from=2.8u to=3u
-meas tran tail_v    avg v(tail) from=2.8u to=3u
-meas tran cas_src_v avg v(cas_p) from=2.8u to=3u
-meas tran i_m3      avg i(vm3) from=2.8u to=3u
-meas tran i_sink    avg i(vatt) from=2.8u to=3u
-meas tran i_otat    avg i(vota) from=2.8u to=3u
-meas tran i_rl      avg i(erl) from=2.8u to=3u
-meas tran g_end     find v(g_p) at=1.15u
-meas tran vt_end    find v(vtail) at=1.15u
-meas tran g_fin     find v(g_p) at=3u
-meas tran bg_end    find v(vbg) at=1.15u
-meas tran td_end    find v(vtail_dc) at=1.15u
-meas tran vt_fin    find v(vtail) at=3u
+meas tran vdd_v         avg v(vdd) from=2.8u to=3u
+meas tran i_pd_a        avg i(vdd) from=0.5u to=0.99u
+meas tran i_on_a        avg i(vdd) from=2.8u to=3u
+meas tran fast_b_pd_v   avg v(fast_b) from=0.5u to=0.99u
+meas tran fast_b_on_v   avg v(fast_b) from=1.05u to=1.14u
+meas tran fast_b_run_v  avg v(fast_b) from=2.8u to=3u
+meas tran vbn_v         avg v(vbn) from=2.8u to=3u
+meas tran vbo_v         avg v(vbo) from=2.8u to=3u
+meas tran vtail_dc_v    avg v(vtail_dc) from=2.8u to=3u
+meas tran vbg_v         avg v(vbg) from=2.8u to=3u
+meas tran vcas_v        avg v(vcas) from=2.8u to=3u
+meas tran vocm_v        avg v(vocm) from=2.8u to=3u
+meas tran iref_v        avg v(iref) from=2.8u to=3u
+meas tran tail_v        avg v(tail) from=2.8u to=3u
+meas tran cas_src_v     avg v(cas_p) from=2.8u to=3u
+meas tran i_m3_a        avg i(vm3) from=2.8u to=3u
+meas tran i_sink_a      avg i(vatt) from=2.8u to=3u
+meas tran i_otat_a      avg i(vota) from=2.8u to=3u
+meas tran i_rl_a        avg i(erl) from=2.8u to=3u
+meas tran g_end_v       find v(g_p) at=1.15u
+meas tran vt_end_v      find v(vtail) at=1.15u
+meas tran g_fin_v       find v(g_p) at=3u
+meas tran bg_end_v      find v(vbg) at=1.15u
+meas tran td_end_v      find v(vtail_dc) at=1.15u
+meas tran vt_fin_v      find v(vtail) at=3u
 
 let i_pd_ua        = -1e6*i_pd_a
 let i_on_ua        = -1e6*i_on_a
 let vocm_err_mv    = 1000*(vocm_v - vdd_v + 0.6)
-let tail_ma        = 1000*i_m3
-let att_sink_ua    = 1e6*i_sink
-let ota_tail_ua    = 1e6*i_otat
-let rl_ua          = -1e6*i_rl
-let g_err_mv       = 1000*(g_end - g_fin)
-let vtail_err_mv   = 1000*(vt_end - vt_fin)
-let vbg_err_mv     = 1000*(bg_end - vbg_v)
-let vtail_dc_err_mv = 1000*(td_end - vtail_dc_v)
+let tail_ma        = 1000*i_m3_a
+let att_sink_ua    = -1e6*i_sink_a
+let ota_tail_ua    = -1e6*i_otat_a
+let rl_ua          = 1e6*i_rl_a
+let g_err_mv       = 1000*(g_end_v - g_fin_v)
+let vtail_err_mv   = 1000*(vt_end_v - vt_fin_v)
+let vbg_err_mv     = 1000*(bg_end_v - vbg_v)
+let vtail_dc_err_mv = 1000*(td_end_v - vtail_dc_v)
 print vbn_v vbo_v vtail_dc_v vbg_v vcas_v vocm_v vocm_err_mv iref_v
 print tail_v cas_src_v tail_ma att_sink_ua ota_tail_ua rl_ua
-print i_on_ua i_pd_ua fast_b_pd fast_b_on fast_b_run
+print i_on_ua i_pd_ua fast_b_pd_v fast_b_on_v fast_b_run_v
 
 * ----------------------------------------------------------------
 * Fast-phase settling
@@ -155,10 +155,10 @@ while k < n
   end
   let k = k + 1
 end
-meas tran t_bg90 when v(vbg)='0.9*vbg_v' rise=1
-meas tran t_td90 when v(vtail_dc)='0.9*vtail_dc_v' rise=1
-let vbg_rise_ns        = 1e9*(t_bg90 - 1u)
-let vtail_dc_rise_ns   = 1e9*(t_td90 - 1u)
+meas tran t_bg90_s  when v(vbg)='0.9*vbg_v' rise=1
+meas tran t_td90_s  when v(vtail_dc)='0.9*vtail_dc_v' rise=1
+let vbg_rise_ns        = 1e9*(t_bg90_s - 1u)
+let vtail_dc_rise_ns   = 1e9*(t_td90_s - 1u)
 let vbg_settle_ns      = 1e9*(g_last - 1u)
 let vtail_dc_settle_ns = 1e9*(t_last - 1u)
 print vbg_err_mv vtail_dc_err_mv g_err_mv vtail_err_mv

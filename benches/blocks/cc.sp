@@ -4,10 +4,9 @@
 *------------------------------------------------------------------------------
 .option num_threads=1
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.include /tmp/echela/run_att/vga_cc.spice
+.include ../../build/netlist/vga_cc.spice
 
-.param vsup    = 1.8
+.param vdd     = 1.8
 .param vbgdc   = 1.15
 .param vapdc   = 0.43
 .param vapoff  = 0.75
@@ -17,7 +16,7 @@
 *------------------------------------------------------------------------------
 * Supplies and neighbours
 *------------------------------------------------------------------------------
-vdd   vdd    0     {vsup}
+vdd   vdd    0     {vdd}
 vss   vss    0     0
 
 * follower outputs, 150 ohm, settling from the power-down level
@@ -29,8 +28,9 @@ ran   san    a_n   150
 * vbg buffer during fast, 0.5 mA either way
 bbuf  0      vbg   i = 0.5m * tanh(({vbgdc} - v(vbg)) / 0.05)
 
-* fast_b low for 150 ns
-vfb   fast_b 0     pwl(0 0 150n 0 151n {vsup})
+* fast high and fast_b low for 150 ns
+vfst  fast   0     pwl(0 {vdd} 150n {vdd} 151n 0)
+vfb   fast_b 0     pwl(0 0 150n 0 151n {vdd})
 
 * test current into g_p
 itst  0      g_p   0
@@ -38,7 +38,7 @@ itst  0      g_p   0
 *------------------------------------------------------------------------------
 * Device under test and core gates
 *------------------------------------------------------------------------------
-xcc   a_p a_n g_p g_n vbg fast_b vdd vss vga_cc
+xcc   a_p a_n g_p g_n vbg fast fast_b vdd vss vga_cc
 cgp   g_p    0     {cgate}
 cgn   g_n    0     {cgate}
 
@@ -51,6 +51,7 @@ set vsup = "$&supply"
 *------------------------------------------------------------------------------
 * Switch on-resistance, both ends near vbg
 *------------------------------------------------------------------------------
+alter vfst dc = $vsup
 alter vfb dc = 0
 op
 let drop = v(g_p) - v(vbg)
@@ -64,6 +65,7 @@ echo "ron_ohm = $&ron"
 *------------------------------------------------------------------------------
 * Bias resistor with the switch open
 *------------------------------------------------------------------------------
+alter vfst dc = 0
 alter vfb dc = $vsup
 alter itst dc = 0
 op

@@ -7,7 +7,7 @@
 .param vdd=1.8
 .param wp=40
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /tmp/echela/run_bias/vga_cmfb.spice
+.include ../../build/netlist/vga_cmfb.spice
 
 * ----------------------------------------------------------------
 * Supplies and references
@@ -61,13 +61,13 @@ Ii      0       cm_in   dc 0 ac 0
 * Operating point and level against vocm
 * ----------------------------------------------------------------
 op
-let out_cm     = (v(outp) + v(outn))/2
+let out_cm_v   = (v(outp) + v(outn))/2
 let vocm_v     = v(vocm)
-let cm_err_mv  = 1000*(out_cm - vocm_v)
+let cm_err_mv  = 1000*(out_cm_v - vocm_v)
 let cm_out_v   = v(cm_out)
 let i_cmfb_ua  = -1e6*i(vdda)
-let i_load_ua  = -1e6*@m.xmpp.msky130_fd_pr__pfet_01v8[id]
-print out_cm vocm_v cm_err_mv cm_out_v i_cmfb_ua i_load_ua
+let i_load_ua  = 1e6*@m.xmpp.msky130_fd_pr__pfet_01v8[id]
+print out_cm_v vocm_v cm_err_mv cm_out_v i_cmfb_ua i_load_ua
 
 let vocm_lo = vocm_v - 0.1
 let vocm_hi = vocm_v + 0.1
@@ -136,10 +136,10 @@ print ugf_mhz pm_deg
 tran 1n 3u
 meas tran i_on_a  avg i(vdda) from=1.5u to=1.9u
 meas tran i_pd_a  avg i(vdda) from=2.5u to=3u
-meas tran cm_out_pd avg v(cm_out) from=2.5u to=3u
+meas tran cm_out_pd_v avg v(cm_out) from=2.5u to=3u
 let i_on_ua = -1e6*i_on_a
 let i_pd_ua = -1e6*i_pd_a
-print i_on_ua i_pd_ua cm_out_pd
+print i_on_ua i_pd_ua cm_out_pd_v
 .endc
 
 .end

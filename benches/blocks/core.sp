@@ -7,7 +7,6 @@
 .option reltol=1e-4
 .param vdd=1.8
 .param tone=16m
-.temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/vga_core.spice
 .include ../../build/netlist/vga_load.spice
@@ -76,29 +75,29 @@ Iprobe  0       sq  dc 0 ac 0
 * Operating point
 * ----------------------------------------------------------------
 op
-let vbg_v      = v(vbg)
-let vcas_v     = v(vcas)
-let vtail_dc_v = v(vtail_dc)
-let vpg_v      = v(vpg)
-let tail_v     = v(xcore.tail)
-let cas_src_v  = v(xcore.cas_p)
-let out_cm_v   = (v(outp) + v(outn))/2
-let sq_v       = v(sq)
+let vbg_v       = v(vbg)
+let vcas_v      = v(vcas)
+let vtail_dc_v  = v(vtail_dc)
+let vpg_v       = v(vpg)
+let tail_v      = v(xcore.tail)
+let cas_src_v   = v(xcore.cas_p)
+let out_cm_v    = (v(outp) + v(outn))/2
+let sq_v        = v(sq)
 * supply current less the three 100 uA replicas
-let i_core_ma  = -1000*i(vdd) - 0.3
-let m3_margin  = @m.xcore.xm3a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm3a.msky130_fd_pr__nfet_01v8[vdsat]
-let m1_margin  = @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m4_margin  = @m.xcore.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let mp_margin  = abs(@m.xload.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xload.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
-let i_m1_ma    = 1000*@m.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
-let i_sq_ma    = 1000*(@m.xcore.xm12.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xm13.msky130_fd_pr__nfet_01v8[id])
-let gm_m1_ms   = 1000*@m.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
-let i_mp_ma    = -1000*@m.xload.xmp1.msky130_fd_pr__pfet_01v8[id]
-let gds_mp_us  = 1e6*@m.xload.xmp1.msky130_fd_pr__pfet_01v8[gds]
-let gds_m4_us  = 1e6*@m.xcore.xm4.msky130_fd_pr__nfet_01v8[gds]
+let i_core_ma   = -1000*i(vdd) - 0.3
+let m3_margin_v = @m.xcore.xm3a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm3a.msky130_fd_pr__nfet_01v8[vdsat]
+let m1_margin_v = @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m4_margin_v = @m.xcore.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let mp_margin_v = abs(@m.xload.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xload.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+let i_m1_ma     = 1000*@m.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let i_sq_ma     = 1000*(@m.xcore.xm12.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xm13.msky130_fd_pr__nfet_01v8[id])
+let gm_m1_ms    = 1000*@m.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+let i_mp_ma     = 1000*@m.xload.xmp1.msky130_fd_pr__pfet_01v8[id]
+let gds_mp_us   = 1e6*@m.xload.xmp1.msky130_fd_pr__pfet_01v8[gds]
+let gds_m4_us   = 1e6*@m.xcore.xm4.msky130_fd_pr__nfet_01v8[gds]
 print vbg_v vcas_v vtail_dc_v vpg_v tail_v cas_src_v out_cm_v sq_v
 print i_core_ma i_m1_ma i_sq_ma gm_m1_ms i_mp_ma gds_mp_us gds_m4_us
-print m3_margin m1_margin m4_margin mp_margin
+print m3_margin_v m1_margin_v m4_margin_v mp_margin_v
 
 * ----------------------------------------------------------------
 * Small-signal gain and bandwidth

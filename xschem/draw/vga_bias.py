@@ -56,7 +56,7 @@ GROUPS = [
     ("Gate bias vbg, replica of M4 on M1 on the tail node", [
         p("MPBG", "vbg", "vbp", "vdd", 0.5, 100, 20, "100 uA, sets the fine settling"),
         n("MNBG4", "vbg", "vcas", "bg_x", 0.15, 5, 1, "M4 at 20 uA/um, one finger of M4"),
-        n("MNBG1", "bg_x", "vbg", "bg_t", 0.15, 5, 1, "M1 at 20 uA/um, one finger of M1"),
+        n("MNBG1", "bg_x", "vbg", "bg_t", 0.15, 20, 4, "M1 at 5 uA/um, four fingers of M1"),
         r("RBGT", "bg_t", "vss", 1.41, 11.82, "3 kohm, 0.30 V replica tail"),
         n("MNPDBG", "vbg", "pwr_off", "vss", 0.15, 1, 1, "power-down clamp"),
     ]),
@@ -93,7 +93,7 @@ GROUPS = [
     ("Coarse charge on vbg", [
         p("MPBGF", "vbg", "vbq", "vdd", 0.35, 40, 8, "10 x MPQ, 0.5 mA"),
         n("MNBG4F", "vbg", "fast_early", "bgf_x", 0.15, 25, 5, "5 x MNBG4, gated"),
-        n("MNBG1F", "bgf_x", "vbg", "bgf_t", 0.15, 25, 5, "5 x MNBG1"),
+        n("MNBG1F", "bgf_x", "vbg", "bgf_t", 0.15, 100, 20, "5 x MNBG1"),
         r("RBGTF", "bgf_t", "vss", 1.41, 1.398, "RBGT / 5"),
     ]),
     ("Coarse charge on vtail_dc", [

@@ -10,20 +10,20 @@ PORTS = [("ipin", "g_p"), ("ipin", "g_n"), ("opin", "outp"), ("opin", "outn"), (
 
 GROUPS = [
     ("Cascodes", [
-        n("M4", "outn", "vcas", "cas_p", 0.15, 50, 10, "same density as M1, so the vcas replica tracks"),
-        n("M5", "outp", "vcas", "cas_n", 0.15, 50, 10, "same density as M2, so the vcas replica tracks"),
+        n("M4", "outn", "vcas", "cas_p", 0.15, 50, 10, "20 uA/um, as the vcas replica MNCS4"),
+        n("M5", "outp", "vcas", "cas_n", 0.15, 50, 10, "20 uA/um, as the vcas replica MNCS4"),
     ]),
     ("Input pair", [
-        n("M1", "cas_p", "g_p", "tail", 0.15, 50, 10, "20 uA/um at 1 mA sets gm"),
-        n("M2", "cas_n", "g_n", "tail", 0.15, 50, 10, "20 uA/um at 1 mA sets gm"),
+        n("M1", "cas_p", "g_p", "tail", 0.15, 200, 40, "5 uA/um, moderate inversion so gm follows Vgs"),
+        n("M2", "cas_n", "g_n", "tail", 0.15, 200, 40, "5 uA/um, moderate inversion so gm follows Vgs"),
     ]),
     ("Tail, split about the centre", [
         n("M3a", "tail", "vtail", "vss", 0.15, 200, 20, "5 uA/um, short and wide for injection gm per gate C"),
         n("M3b", "tail", "vtail", "vss", 0.15, 200, 20, "5 uA/um, short and wide for injection gm per gate C"),
     ]),
     ("Squaring pair", [
-        n("M12", "vdd", "g_p", "sq", 0.15, 96, 24, "wide and near weak inversion for IM2 gain"),
-        n("M13", "vdd", "g_n", "sq", 0.15, 96, 24, "wide and near weak inversion for IM2 gain"),
+        n("M12", "vdd", "g_p", "sq", 0.15, 144, 36, "wide, weak inversion for IM2 gain"),
+        n("M13", "vdd", "g_n", "sq", 0.15, 144, 36, "wide, weak inversion for IM2 gain"),
     ]),
     ("Wire loads", [cw("Cw1", "tail", "30f"), cw("Cw2", "outp", "30f"), cw("Cw3", "outn", "30f")]),
 ]

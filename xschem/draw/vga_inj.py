@@ -10,14 +10,15 @@ PORTS = [("iopin", "sq"), ("opin", "vtail"), ("ipin", "vtail_dc"), ("ipin", "fas
 
 GROUPS = [
     ("Squaring load", [
-        r("R1", "sq", "vss", 1.41, 12, "3 kohm, sets the IM2 gain with M12 and M13"),
+        r("R1", "sq", "vss", 1.41, 6, "1.5 kohm, pushes the sq pole well above 220 MHz"),
     ]),
     ("Coupling to the tail gate", [
-        mim("Cinj", "vtail", "sq", 31, 31, "2 pF, bottom plate on sq, 0.77 division onto M3"),
-        r("Rbt", "vtail_dc", "vtail", 0.35, 200, "corner near 0.3 MHz with Cinj and M3"),
+        mim("Cinj", "vtail", "sq", 60, 60, "7 pF, bottom plate on sq, 0.9 division onto M3"),
+        r("Rbt", "vtail_dc", "vtail", 0.35, 50, "50 kohm, corner near 0.4 MHz and 0.4 us to settle"),
     ]),
     ("Fast bypass", [
-        n("Msw", "vtail_dc", "fast", "vtail", 0.15, 10, 2, "nMOS for a node near 0.8 V, wide for ss"),
+        n("Msw", "vtail_dc", "fast", "vtail", 0.15, 100, 10, "nMOS for a node near 0.8 V, 2 kohm at ss"),
+        n("Mswd", "vtail", "fast_b", "vtail", 0.15, 50, 5, "half of Msw, cancels its charge on vtail"),
     ]),
     ("Wire loads", [cw("Cw1", "sq", "30f"), cw("Cw2", "vtail", "20f")]),
 ]

@@ -9,8 +9,8 @@ PORTS = [("iopin", "outp"), ("iopin", "outn"), ("ipin", "vpg"), ("iopin", "vdd")
 
 GROUPS = [
     ("Load resistors", [
-        r("RLp", "vdd", "outp", 1.41, 4.2, "1.25 kohm, 0.6 V at 0.48 mA"),
-        r("RLn", "vdd", "outn", 1.41, 4.2, "1.25 kohm, 0.6 V at 0.48 mA"),
+        r("RLp", "vdd", "outp", 1.41, 3.6, "1.07 kohm, 0.6 V at 0.56 mA, low for gate swing"),
+        r("RLn", "vdd", "outn", 1.41, 3.6, "1.07 kohm, 0.6 V at 0.56 mA, low for gate swing"),
     ]),
     ("Current sources", [
         p("MP1", "outp", "vpg", "vdd", 0.5, 80, 16, "0.42 mA, long for low Vdsat and high ro"),
