@@ -12,6 +12,8 @@ rpwr  pwr_src  pwr_en  1k
 vfst  fst_src  0  {fastlevel*vdd}
 rfst  fst_src  fast    1k
 
+.save dout din
+
 .control
 * vcont steps of 0.1 V; the source clips at vdd, so the last step is exactly vdd
 set lowest = 1000

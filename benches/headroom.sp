@@ -12,6 +12,8 @@ rpwr  pwr_src  pwr_en  1k
 vfst  fst_src  0  {fastlevel*vdd}
 rfst  fst_src  fast    1k
 
+.save outp outn
+
 .control
 * Device parameters are read by instance name, so this runs on schematics only.
 * Each line is Vds less Vdsat in volts, pMOS as magnitudes.

@@ -26,12 +26,12 @@ Vfastb  fast_b  0   {vdd}
 * as the bias block's replicas will.
 Ibg     vdd     vbg     100u
 Vtrep   trep    0       0.30
-Xbg     vbg vbg trep vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbg     vbg vbg trep vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 Icas    vdd     vcas    100u
 Vcrep   crep    0       0.50
 Xcas    vcas vcas crep vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Itail   vdd     vtail_dc  100u
-Xtail   vtail_dc vtail_dc vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Itail   vdd     vtail_dc  50u
+Xtail   vtail_dc vtail_dc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Vss     vss     0       0
 
 * ----------------------------------------------------------------

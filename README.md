@@ -74,6 +74,12 @@ Tests (measurement code, then `signoff run` on each configuration in `signoff/`)
 make check
 ```
 
+Design-time runs that CI does not make: `make blocks` runs the block
+benches (each leaf with stand-ins for its neighbours) at tt, ss and ff, and
+`make headroom` prints Vds less Vdsat of every stacked device at the three
+corners, recorded in `doc/headroom.rst`. `make sheets` redraws the five
+table-drawn schematics from `xschem/draw/`.
+
 `.ci/run` installs the Python packages of `requirements.txt` in a virtual
 environment under `build/` and runs `make check`. ngspice 45 with d_cosim and
 Icarus, xschem, Icarus Verilog, Yosys and `signoff` must be on the machine.
