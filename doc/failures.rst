@@ -86,16 +86,16 @@ includes the changes above it.
      - 0.13
    * - 3
      - M1 and M2 200/0.15 at 5 uA/um (moderate inversion), vbg replica to match
-     - 758
-     - 634
-     - 1.55
+     - 768
+     - 628
+     - 1.75
    * - 4
      - Cinj 45 x 45 um, RL 0.9 kohm
      - 771
      - 591
      - 2.31
    * - 5
-     - followers 100/0.15, Cinj 60 x 60 um, R1 6 kohm
+     - followers 100/0.15 (5 uA/um), Cinj 60 x 60 um, R1 6 kohm
      - 1177
      - 606
      - 5.76
@@ -117,11 +117,14 @@ so the gate IM2 appears across Vgs of M1 and M2 as expansion. The residual
 at tt is mostly in quadrature: the attenuator's IM3 leads by 14 to 19
 degrees and the injection lags about 10 degrees at 200 to 220 MHz.
 
-The cancellation does not track the corners. The same sizing gives -4.5 dB
-at ss (overcancelled) and 1.9 dB at ff, because the IM3 to be cancelled
+The cancellation does not track the corners. The same sizing gives -4.4 dB
+at ss (overcancelled) and 1.9 dB at ff (cancellation_all in
+``signoff run signoff/vga.toml``), because the IM3 to be cancelled
 changes by a factor of 5.6 from ss to ff while the injection changes far
 less. The specification asks for 6 dB at tt only, and the 10 dB stretch at
-every corner is not met.
+every corner is not met. A wider pair (400/0.15), a wider tail, more tail
+current, a lower RL (0.75 kohm), more follower current and followers wider
+than 100 um did not help.
 
 F8 Series switch in the reference path could not close at ss
 -------------------------------------------------------------
