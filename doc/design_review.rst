@@ -72,7 +72,7 @@ or test that covers it, and its status in this cut.
      - serious
      - Injection path flat within 0.5 dB and 5 degrees from 10 to 220 MHz. The model's cubic is now taken from two-tone IM3 (case I2).
      - model_iip3; block bench of the injection path
-     - open: the injection phase spreads 14 degrees from 10 to 210 MHz (core block bench); cancellation still 7.7 dB at tt
+     - open: the injection phase spreads 12.5 degrees from 10 to 210 MHz (``signoff sim signoff/vga.toml core --corner tt``), magnitude within 0.27 dB; cancellation is 7.7 dB at tt
    * - R8
      - A CMFB phase margin of 60 degrees at tt falls to about 45 at ss.
      - moderate
