@@ -13,7 +13,9 @@ The plan was reviewed before design work by reviewers who had only the
 specification, its locked rows and the plan. Each finding below was shown
 with a concrete failing case, and the plan was changed for every one of
 them. A second review of the plan added cases I1 and I2. The status column
-says what the first transistor-level cut does about each finding today.
+says what the first transistor-level cut does about each finding today. Its
+figures come from ``signoff run signoff/vga.toml`` on the schematic netlists
+unless another run is named.
 
 2 Findings
 ==========

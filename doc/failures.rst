@@ -7,7 +7,9 @@ Echela VGA design failure notes
 =============================
 
 Each note gives what failed, the run that showed it, its cause and the fix
-or its status. Runs are named as the command and corner that made them.
+or its status. Runs are named as the command and corner that made them, and
+every figure comes from the schematic netlists, because no layout is drawn
+yet.
 
 1 Macro and leaves
 ==================
