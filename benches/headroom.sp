@@ -16,29 +16,36 @@ rfst  fst_src  fast    1k
 
 .control
 * Device parameters are read by instance name, so this runs on schematics only.
-* Each line is Vds less Vdsat in volts, pMOS as magnitudes.
+* Each figure is Vds less Vdsat in volts, pMOS as magnitudes.
+
+* attenuator, over the input common mode
 foreach tenth 2 3 4
   alterparam vicm = 1.$tenth
   reset
   op
   let follower = @m.xdut.xamp.xatt.xmfp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xatt.xmfp.msky130_fd_pr__nfet_01v8[vdsat]
   let sink     = @m.xdut.xamp.xatt.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xatt.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
-  let pair     = @m.xdut.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-  let cascode  = @m.xdut.xamp.xcore.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-  let tail     = @m.xdut.xamp.xcore.xm3a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xcore.xm3a.msky130_fd_pr__nfet_01v8[vdsat]
-  let source   = abs(@m.xdut.xamp.xload.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xload.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
-  let otatail  = @m.xdut.xamp.xcmfb.xmntail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xcmfb.xmntail.msky130_fd_pr__nfet_01v8[vdsat]
-  let otainput = @m.xdut.xamp.xcmfb.xmnins.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xcmfb.xmnins.msky130_fd_pr__nfet_01v8[vdsat]
-  let outcm    = (v(outp) + v(outn)) / 2
   echo "follower_v_cm1p$tenth = $&follower"
   echo "sink_v_cm1p$tenth = $&sink"
-  echo "pair_v_cm1p$tenth = $&pair"
-  echo "cascode_v_cm1p$tenth = $&cascode"
-  echo "tail_v_cm1p$tenth = $&tail"
-  echo "source_v_cm1p$tenth = $&source"
-  echo "otatail_v_cm1p$tenth = $&otatail"
-  echo "otainput_v_cm1p$tenth = $&otainput"
-  echo "outcm_v_cm1p$tenth = $&outcm"
 end
+
+* core, load and CMFB, behind the coupling capacitors
+alterparam vicm = 1.3
+reset
+op
+let pair     = @m.xdut.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode  = @m.xdut.xamp.xcore.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let tail     = @m.xdut.xamp.xcore.xm3a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xcore.xm3a.msky130_fd_pr__nfet_01v8[vdsat]
+let source   = abs(@m.xdut.xamp.xload.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xload.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+let otatail  = @m.xdut.xamp.xcmfb.xmntail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xcmfb.xmntail.msky130_fd_pr__nfet_01v8[vdsat]
+let otainput = @m.xdut.xamp.xcmfb.xmnins.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xcmfb.xmnins.msky130_fd_pr__nfet_01v8[vdsat]
+let outcm    = (v(outp) + v(outn)) / 2
+echo "pair_v = $&pair"
+echo "cascode_v = $&cascode"
+echo "tail_v = $&tail"
+echo "source_v = $&source"
+echo "otatail_v = $&otatail"
+echo "otainput_v = $&otainput"
+echo "outcm_v = $&outcm"
 .endc
 .end

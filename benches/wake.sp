@@ -35,6 +35,9 @@ rrdy  ready     0       100k
 .save outp outn en pwr_en fast ready xdut.xamp.g_p xdut.xamp.g_n xdut.xamp.vtail
 
 .control
+* The post script takes the final gain and common mode from the last three
+* 10 MHz periods of this record, 2.7 us after en, which is about seven
+* Rb Cc time constants after the fast phase; it is not a separate run.
 tran 0.2n 3u 0 0.2n
 write wake.raw outp outn en pwr_en fast ready xdut.xamp.g_p xdut.xamp.g_n xdut.xamp.vtail
 .endc
