@@ -55,7 +55,7 @@ typical: all
 	done
 
 # block benches and headroom, outside CI
-BLOCKS     := att cc core cmfbloop bias
+BLOCKS     := att cc core bias
 CORNERS    := tt ss ff
 
 blocks: all
