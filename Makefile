@@ -2,7 +2,8 @@
 # Makefile : Echela VGA build, tests and sign-off
 # ---------------------------------------------------------------------------
 SHELL      := /bin/bash
-PYTHON     ?= python3
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
 SIGNOFF    ?= signoff
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES     := vga_att vga_cc vga_core vga_load vga_inj vga_cmfb vga_bias
@@ -11,21 +12,27 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES    := tran ac iip3 supply wake
 
-.PHONY: all sheets netlist rtl test check typical blocks headroom clean
+# signoff's command benches run python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: netlist rtl
+.PHONY: all setup netlist rtl test check typical blocks headroom clean
 
-# ---- table-drawn sheets ----------------------------------------------------
-DRAWN      := vga_core vga_load vga_inj vga_cmfb vga_bias
+all: setup netlist rtl
 
-sheets:
-	@for leaf in $(DRAWN); do $(PYTHON) xschem/draw/$$leaf.py xschem/$$leaf.sch || exit 1; done
+# ---- Python environment ----------------------------------------------------
+setup: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ---- schematics to SPICE ---------------------------------------------------
 netlist: $(NETLISTS)
 
+# xschem exits without a netlist where HOME has no .xschem folder
 build/netlist/%.spice: xschem/%.sch
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(abspath $(@D)) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
@@ -46,6 +53,8 @@ check: all test
 	    echo "==== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+	@echo "==== rows still open (signoff/pending)"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # typical-corner figures of every bench, schematic
 typical: all

@@ -2,9 +2,9 @@
 .. design_review.rst : findings against the plan and their status
 .. ---------------------------------------------------------------------------
 
-======================
+========================
 Echela VGA design review
-======================
+========================
 
 1 Scope
 =======

@@ -2,9 +2,9 @@
 .. failures.rst : design failures met, with cause and fix
 .. ---------------------------------------------------------------------------
 
-=============================
+===============================
 Echela VGA design failure notes
-=============================
+===============================
 
 Each note gives what failed, the run that showed it, its cause and the fix
 or its status. Runs are named as the command and corner that made them, and
@@ -27,7 +27,7 @@ Rb times Cc (0.4 us). Half-size pMOS dummies with source and drain on g,
 driven by fast, were added to vga_cc. The same run then gave 385 ns.
 
 F2 Tail gate left high at the slow corner after the fast phase
----------------------------------------------------------------
+--------------------------------------------------------------
 
 The wake bench at ss (``signoff run signoff/vga.toml``) gave 987 ns. When the
 gates charge at wake, sq rises by about 0.6 V and Cinj carries most of that
@@ -42,7 +42,7 @@ a 0.4 us recovery. The same bench then gave 329 ns at ss, 238 ns at tt and
 238 ns at ff (``signoff sim signoff/vga.toml wake --corner ss``, and tt, ff).
 
 F3 Maximum gain short at the fast corner
------------------------------------------
+----------------------------------------
 
 ``signoff run signoff/vga.toml`` gave gain_max of 13.5 dB at ff against 15 dB,
 with 16.4 dB at tt. The fix came with the linearity work of F4: M1 and M2
@@ -52,7 +52,7 @@ at ff (``signoff sim signoff/vga.toml ac --corner ff``), which is met with
 little margin.
 
 F4 Injection had almost no effect on the amplifier's IM3
----------------------------------------------------------
+--------------------------------------------------------
 
 The iip3 bench at tt gave cancel_db of 0.003 dB with the first cut and
 0.13 dB after the tail was made short and wide. Diagnostic runs at the 12 dB
@@ -129,7 +129,7 @@ current, a lower RL (0.75 kohm), more follower current and followers wider
 than 100 um did not help.
 
 F8 Series switch in the reference path could not close at ss
--------------------------------------------------------------
+------------------------------------------------------------
 
 The first vga_bias had an nMOS switch in series with the iref pin, gated by
 pwr_en. At 1.62 V and -40 C with its source near 0.8 V it was in weak
@@ -141,7 +141,7 @@ path opens without a series switch. The pwr_en switch sits only in the diode
 connection, where it carries no DC current.
 
 F9 Output common-mode reference does not hold vdd less 0.6 V
--------------------------------------------------------------
+------------------------------------------------------------
 
 vocm comes from a fixed replica current through a scaled copy of RL, so it
 fixes the current in RL rather than the 0.6 V across it. The bias block
@@ -164,7 +164,7 @@ instead of 2 V. Every block bench now runs under ``signoff sim``, so it sees
 the same models and start-up file as the amplifier benches.
 
 F6 The sequencer counted twice as fast under d_cosim
------------------------------------------------------
+----------------------------------------------------
 
 In the first wake run, fast and ready came after half their counts. An
 adc_bridge with different low and high thresholds passes through the unknown
@@ -173,7 +173,7 @@ has one threshold at vdd/2. The first name in a d_cosim vector is its top
 bit, which the wake deck and the wrapper now agree on.
 
 F7 A parameter named pwr switched the bench supply off
--------------------------------------------------------
+------------------------------------------------------
 
 A bench parameter called pwr evaluated to zero, because ngspice reads pwr as
 its built-in power function, so every bench first ran with the macro in
