@@ -12,7 +12,7 @@ rpwr  pwr_src  pwr_en  1k
 vfst  fst_src  0  {fastlevel*vdd}
 rfst  fst_src  fast    1k
 
-.save dout din
+.save dout din outp outn inp inn
 
 .control
 * vcont steps of 0.1 V; the source clips at vdd, so the last step is exactly vdd
@@ -43,5 +43,15 @@ let edge = gain_10m - 3
 meas ac bw when gain=edge fall=1
 let bw_mhz = bw / 1e6
 echo "bw_mhz = $&bw_mhz"
+
+* input common mode to output common mode, closed loop, vcont 0
+alter vsn acphase = 0
+ac dec 50 1e6 5e9
+let cm_gain = db((v(outp) + v(outn)) / (v(inp) + v(inn)))
+meas ac cm_peak_db max cm_gain
+let cm_near = cm_peak_db - 0.01
+meas ac cm_peak_hz when cm_gain = cm_near rise = 1
+let cm_peak_mhz = cm_peak_hz / 1e6
+echo "cm_peak_mhz = $&cm_peak_mhz"
 .endc
 .end
