@@ -11,59 +11,43 @@
 .include ../../build/netlist/vga_core.spice
 .include ../../build/netlist/vga_load.spice
 .include ../../build/netlist/vga_inj.spice
+.include ../../build/netlist/vga_cc.spice
+.include ../../build/netlist/vga_cmfb.spice
+.include ../../build/netlist/vga_bias.spice
 
 * ----------------------------------------------------------------
-* Supply and logic
+* Supply, reference and logic
 * ----------------------------------------------------------------
 Vdd     vdd     0   {vdd}
-Vfast   fast    0   0
-Vfastb  fast_b  0   {vdd}
+Vss     vss     0   0
+Iref    ref     0   20u
+Xpref   ref ref vdd vdd   sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmir   iref ref vdd vdd  sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vpwr    pwr_src 0   {vdd}
+Rpwr    pwr_src pwr_en  1k
+Vfast   fst_src 0   0
+Rfast   fst_src fast    1k
 
 * ----------------------------------------------------------------
-* Bias stand-ins
+* Two-tone drive at the follower outputs
 * ----------------------------------------------------------------
-* Replicas at the core's densities, so the levels follow the corner
-* as the bias block's replicas will.
-Ibg     vdd     vbg     100u
-Vtrep   trep    0       0.30
-Xbg     vbg vbg trep vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-Icas    vdd     vcas    100u
-Vcrep   crep    0       0.50
-Xcas    vcas vcas crep vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Itail   vdd     vtail_dc  50u
-Xtail   vtail_dc vtail_dc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Vss     vss     0       0
-
-* ----------------------------------------------------------------
-* Common-mode loop stand-in
-* ----------------------------------------------------------------
-* One pole at 0.2 MHz behind a gain of 200 gives about 100 MHz of
-* loop bandwidth, close to the vga_cmfb target.
-Bcm     cmerr   0   V = 200*((v(outp)+v(outn))/2 - ({vdd}-0.6))
-Rcm     cmerr   vpg 1k
-Ccm     vpg     0   0.8n
-
-* ----------------------------------------------------------------
-* Two-tone drive through the coupling network
-* ----------------------------------------------------------------
-* Follower outputs of 100 ohm, Cc 2 pF and Rb 200 kohm as in vga_cc.
+* 100 ohm stands for the followers' output impedance at 0.5 mA.
 Vp1     sp1     0       dc 0.4 ac 0.5 sin(0.4 {tone} 100meg)
 Vp2     sp2     sp1     sin(0 {tone} 110meg)
 Vn1     sn1     0       dc 0.4 ac 0.5 180 sin(0.4 {-tone} 100meg)
 Vn2     sn2     sn1     sin(0 {-tone} 110meg)
 Rsp     sp2     a_p     100
 Rsn     sn2     a_n     100
-Ccp     a_p     g_p     2p
-Ccn     a_n     g_n     2p
-Rbp     g_p     vbg     200k
-Rbn     g_n     vbg     200k
 
 * ----------------------------------------------------------------
-* Device under test
+* Device under test and its neighbours
 * ----------------------------------------------------------------
-Xcore   g_p g_n outp outn vcas vtail sq vdd vss vga_core
-Xload   outp outn vpg vdd vss vga_load
-Xinj    sq vtail vtail_dc fast fast_b vdd vss vga_inj
+Xcc     a_p a_n g_p g_n vbg fast fast_b vdd vss             vga_cc
+Xcore   g_p g_n outp outn vcas vtail sq vdd vss             vga_core
+Xload   outp outn vpg vdd vss                               vga_load
+Xinj    sq vtail vtail_dc fast fast_b vdd vss               vga_inj
+Xcmfb   outp outn vocm vbo pwr_en vpg vdd vss               vga_cmfb
+Xbias   iref pwr_en fast vbn vbg vcas vtail_dc vocm vbo fast_b vdd vss vga_bias
 Clp     outp    0   250f
 Cln     outn    0   250f
 
@@ -83,8 +67,7 @@ let tail_v      = v(xcore.tail)
 let cas_src_v   = v(xcore.cas_p)
 let out_cm_v    = (v(outp) + v(outn))/2
 let sq_v        = v(sq)
-* supply current less the three 100 uA replicas
-let i_core_ma   = -1000*i(vdd) - 0.3
+let i_core_ma   = -1000*i(vdd)
 let m3_margin_v = @m.xcore.xm3a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm3a.msky130_fd_pr__nfet_01v8[vdsat]
 let m1_margin_v = @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let m4_margin_v = @m.xcore.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]
