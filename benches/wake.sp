@@ -5,14 +5,26 @@ Echela VGA wake-up under the sequencer
 .include ../spice/vga.spice
 .include fixture.spice
 
-* 10 MHz, 20 mV differential peak, running through power-down and wake-up
-vsp   sp  0  sin({vicm} 10m 10e6)
-vsn   sn  0  sin({vicm} -10m 10e6)
+* timing
+* en follows the clock edge at ten_edge. The synchroniser takes two edges
+* and pwr_en and fast rise at the third, so fast opens nfast edges later.
+* nfast must equal N_FAST in vga_seq, and the post script refuses a record
+* whose tone peak misses the opening.
+.param tclk     = 20n
+.param ten_edge = 110n
+.param nfast    = 8
+.param topen    = {ten_edge + (3 + nfast)*tclk}
+.param ftone    = 10e6
+.param phase    = {90 - 360*ftone*topen}
 
-* bench clock 50 MHz, reset, and en just after the edge at 110 ns
-vclk  clk    0  pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
+* 10 MHz, 20 mV differential peak, at its peak when fast opens
+vsp   sp  0  sin({vicm}  10m {ftone} 0 0 {phase})
+vsn   sn  0  sin({vicm} -10m {ftone} 0 0 {phase})
+
+* bench clock 50 MHz, reset, and en just after an edge
+vclk  clk    0  pulse(0 {vdd} 10n 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 vrst  rst_n  0  pwl(0 0 50n 0 50.2n {vdd})
-ven   en     0  pwl(0 0 110.5n 0 110.7n {vdd})
+ven   en     0  pwl(0 0 {ten_edge + 0.5n} 0 {ten_edge + 0.7n} {vdd})
 
 * sequencer
 * One threshold on the input bridge, because a bridge that passes through an
@@ -32,13 +44,13 @@ rpwr  pwr_drv   pwr_en  200
 rfst  fast_drv  fast    200
 rrdy  ready     0       100k
 
-.save outp outn en pwr_en fast ready xdut.xamp.g_p xdut.xamp.g_n xdut.xamp.vtail
+.save inp inn outp outn en pwr_en fast ready xdut.xamp.g_p xdut.xamp.g_n xdut.xamp.vtail
 
 .control
 * The post script takes the final gain and common mode from the last three
 * 10 MHz periods of this record, 2.7 us after en, which is about seven
 * Rb Cc time constants after the fast phase; it is not a separate run.
 tran 0.2n 3u 0 0.2n
-write wake.raw outp outn en pwr_en fast ready xdut.xamp.g_p xdut.xamp.g_n xdut.xamp.vtail
+write wake.raw inp inn outp outn en pwr_en fast ready xdut.xamp.g_p xdut.xamp.g_n xdut.xamp.vtail
 .endc
 .end

@@ -1,37 +1,78 @@
 # ---------------------------------------------------------------------------
 # echela/settling.py : tone envelope and settling time
 # ---------------------------------------------------------------------------
-"""Per-period envelope of a tone, and the time a figure takes to settle."""
+"""Per-period fit of a tone, running mean, and the time a figure takes to settle."""
 
 import numpy as np
+
+POINTS_PER_PERIOD = 64
 
 
 class SettlingError(ValueError):
     """The waveform never settles in the record, or the request is malformed."""
 
 
-def tone_envelope(time, signal, frequency, start, stop):
-    """Amplitude and mean of one tone over consecutive whole periods.
-
-    Returns the centre time of each period, the tone's peak amplitude in it,
-    and the signal's mean over it.
-    """
+def _check_record(time, signal):
     time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise SettlingError("time and signal must be one-dimensional and of one length")
+    if not np.all(np.isfinite(signal)) or np.any(np.diff(time) < 0):
+        raise SettlingError("the record is not finite or its time runs backwards")
+    return time, signal
+
+
+def tone_envelope(time, signal, frequency, start, stop, step=None):
+    """Amplitude and offset of one tone, fitted over one-period windows.
+
+    Each window is fitted by least squares with the tone, an offset and a
+    slope, so an offset that drifts through the window is not read as tone.
+    Windows begin at start and every step after it (one period if step is
+    None) and end by stop. Returns the centre time of each window, the
+    tone's peak amplitude and the offset at the centre.
+    """
+    time, signal = _check_record(time, signal)
     period = 1.0 / frequency
-    count = int(np.floor((min(stop, time[-1]) - start) / period + 1e-9))
+    step = period if step is None else step
+    if step <= 0:
+        raise SettlingError("the window step must be positive")
+    count = int(np.floor((min(stop, time[-1]) - start - period) / step + 1e-9)) + 1
     if count < 1 or start < time[0]:
         raise SettlingError("the record holds no whole period in the window asked for")
-    points = 64
-    centres, amplitudes, means = [], [], []
-    for index in range(count):
-        begin = start + index * period
-        grid = begin + np.arange(points) * (period / points)
-        values = np.interp(grid, time, signal)
-        phase = np.exp(-2j * np.pi * frequency * grid)
-        centres.append(begin + period / 2)
-        amplitudes.append(2.0 * abs(np.mean((values - values.mean()) * phase)))
-        means.append(values.mean())
-    return np.array(centres), np.array(amplitudes), np.array(means)
+
+    offsets = np.arange(POINTS_PER_PERIOD) * (period / POINTS_PER_PERIOD)
+    centred = offsets - period / 2
+    basis = np.column_stack([
+        np.cos(2 * np.pi * frequency * offsets),
+        np.sin(2 * np.pi * frequency * offsets),
+        np.ones_like(offsets),
+        centred / period,
+    ])
+    solver = np.linalg.pinv(basis)
+
+    begins = start + np.arange(count) * step
+    grid = begins[:, None] + offsets[None, :]
+    values = np.interp(grid.ravel(), time, signal).reshape(grid.shape)
+    cosine, sine, level, _ = solver @ values.T
+    return begins + period / 2, np.hypot(cosine, sine), level
+
+
+def running_mean(time, signal, width, spacing=None):
+    """Mean of the signal over a sliding window of the given width.
+
+    The record is resampled on a uniform grid first (spacing defaults to a
+    fiftieth of the width). Returns the window centres and the means.
+    """
+    time, signal = _check_record(time, signal)
+    spacing = width / 50 if spacing is None else spacing
+    if width <= 0 or spacing <= 0 or time[-1] - time[0] < width:
+        raise SettlingError("the record is shorter than the averaging window")
+    grid = np.arange(time[0], time[-1] + spacing / 2, spacing)
+    values = np.interp(grid, time, signal)
+    span = max(int(round(width / spacing)), 1)
+    total = np.concatenate([[0.0], np.cumsum(values)])
+    means = (total[span:] - total[:-span]) / span
+    centres = grid[: means.size] + (span - 1) * spacing / 2
+    return centres, means
 
 
 def settling_time(time, value, final, tolerance, edge):
