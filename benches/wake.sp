@@ -12,7 +12,7 @@ Echela VGA wake-up under the sequencer
 * whose tone peak misses the opening.
 .param tclk     = 20n
 .param ten_edge = 110n
-.param nfast    = 8
+.param nfast    = 10
 .param topen    = {ten_edge + (3 + nfast)*tclk}
 .param ftone    = 10e6
 .param phase    = {90 - 360*ftone*topen}

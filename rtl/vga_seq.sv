@@ -3,11 +3,13 @@
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// N_READY is set from the slowest corner. With en just after an edge, ready
-// comes 461 ns after en, and the amplifier has settled by 329 ns at ss.
+// N_FAST gives the tail and gate bias about 50 ns to settle through the
+// slow replicas after the fast buffers stop. N_READY is set from the slowest
+// corner: with en just after an edge, ready comes 401 ns after en, over one
+// tone period after the gain and common mode have settled (293 ns).
 module vga_seq #(
-    parameter int N_FAST  = 8,
-    parameter int N_READY = 20
+    parameter int N_FAST  = 10,
+    parameter int N_READY = 17
 ) (
     input  logic clk,
     input  logic rst_n,
