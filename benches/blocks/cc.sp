@@ -1,84 +1,75 @@
-* Echela vga_cc block testbench
+Echela vga_cc block testbench with its real neighbours
 *------------------------------------------------------------------------------
-* cc.sp   coupling network, fast switch and wake charge
+* cc.sp : coupling network, fast switch and wake charge
 *------------------------------------------------------------------------------
-.option num_threads=1
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/netlist/vga_cc.spice
-
-.param vdd     = 1.8
-.param vbgdc   = 1.15
-.param vapdc   = 0.43
-.param vapoff  = 0.75
-.param cgate   = 0.1p
-.param itest   = 20u
+.param vicm = 1.3
 
 *------------------------------------------------------------------------------
-* Supplies and neighbours
+* Supply, reference and logic
 *------------------------------------------------------------------------------
-vdd   vdd    0     {vdd}
-vss   vss    0     0
+vdd    vdd      0   {vdd}
+iref0  refd     0   20u
+xmpr0  refd refd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpr1  iref refd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* follower outputs, 150 ohm, settling from the power-down level
-vap   sap    0     dc {vapdc} ac 0.5     pwl(0 {vapoff} 10n {vapoff} 30n {vapdc})
-van   san    0     dc {vapdc} ac 0.5 180 pwl(0 {vapoff} 10n {vapoff} 30n {vapdc})
-rap   sap    a_p   150
-ran   san    a_n   150
-
-* vbg buffer during fast, 0.5 mA either way
-bbuf  0      vbg   i = 0.5m * tanh(({vbgdc} - v(vbg)) / 0.05)
-
-* fast high and fast_b low for 150 ns
-vfst  fast   0     pwl(0 {vdd} 150n {vdd} 151n 0)
-vfb   fast_b 0     pwl(0 0 150n 0 151n {vdd})
-
-* test current into g_p
-itst  0      g_p   0
+* The DC values serve the operating points and the ac run. The transient
+* starts in power-down, and fast falls 200 ns after the enable.
+vpwr   pwr_src  0   dc {vdd} pwl(0 0 100n 0 100.2n {vdd})
+vfst   fst_src  0   dc 0     pwl(0 0 100n 0 100.2n {vdd} 300n {vdd} 300.2n 0)
+rpwr   pwr_src  pwr_en  200
+rfst   fst_src  fast    200
 
 *------------------------------------------------------------------------------
-* Device under test and core gates
+* Device under test and its neighbours
 *------------------------------------------------------------------------------
-xcc   a_p a_n g_p g_n vbg fast fast_b vdd vss vga_cc
-cgp   g_p    0     {cgate}
-cgn   g_n    0     {cgate}
-
-.ic v(a_p)=0.75 v(a_n)=0.75 v(g_p)=0 v(g_n)=0 v(vbg)=0
+vinp   inp      0   dc {vicm} ac 0.5
+vinn   inn      0   dc {vicm} ac 0.5 180
+vvc    vcont    0   0
+itst   0        g_p dc 0
+xcc    a_p a_n g_p g_n vbg fast fast_b vdd 0                     vga_cc
+xatt   inp inn a_p a_n vcont vbn vdd 0                           vga_att
+xcore  g_p g_n outp outn vcas vtail sq vdd 0                     vga_core
+xload  outp outn vpg vdd 0                                       vga_load
+xinj   sq vtail vtail_dc fast fast_b vdd 0                       vga_inj
+xcmfb  outp outn vocm vbo pwr_en vpg vdd 0                       vga_cmfb
+xbias  iref pwr_en fast vbn vbg vcas vtail_dc vocm vbo fast_b vdd 0 vga_bias
+clp    outp     0   250f
+cln    outn     0   250f
 
 .control
 let supply = @vdd[dc]
 set vsup = "$&supply"
 
 *------------------------------------------------------------------------------
-* Switch on-resistance, both ends near vbg
+* Switch on-resistance at the real vbg
 *------------------------------------------------------------------------------
 alter vfst dc = $vsup
-alter vfb dc = 0
 op
+echo "vbg_v = $&v(vbg)"
 let drop = v(g_p) - v(vbg)
 set v0 = "$&drop"
-alter itst dc = 20u
+alter itst dc = 2u
 op
-let ron = (v(g_p) - v(vbg) - $v0) / 20u
-echo "vbg_v = $&v(vbg)"
+let ron = (v(g_p) - v(vbg) - $v0) / 2u
 echo "ron_ohm = $&ron"
 
 *------------------------------------------------------------------------------
 * Bias resistor with the switch open
 *------------------------------------------------------------------------------
 alter vfst dc = 0
-alter vfb dc = $vsup
 alter itst dc = 0
 op
-set v0 = "$&v(g_p)"
+let drop = v(g_p) - v(vbg)
+set v0 = "$&drop"
 alter itst dc = 1u
 op
-let rb = (v(g_p) - $v0) / 1u / 1000
+let rb = (v(g_p) - v(vbg) - $v0) / 1u / 1000
 echo "rb_kohm = $&rb"
 alter itst dc = 0
 destroy all
 
 *------------------------------------------------------------------------------
-* Coupling loss at 10 MHz and high-pass corner
+* Coupling loss at 10 MHz and high-pass corner, real follower and gates
 *------------------------------------------------------------------------------
 ac dec 50 10k 100e6
 let cpl = vdb(g_p, g_n) - vdb(a_p, a_n)
@@ -92,14 +83,20 @@ echo "fc_khz = $&fc_khz"
 destroy all
 
 *------------------------------------------------------------------------------
-* Wake from power-down: g and vbg from 0 V, a_p from 0.75 V
+* Wake from power-down
 *------------------------------------------------------------------------------
-tran 50p 300n uic
+* g charges from vss through the switches while the follower outputs fall
+* from their power-down level. gopen is the gate common mode 5 to 15 ns
+* after the switches open, against vbg.
+tran 0.1n 500n
 let gerr = v(g_p) - v(vbg)
-meas tran wake_s when v(g_p)=1.14 rise=1
-meas tran gerr_v find gerr at=149n
-meas tran gopen_v find gerr at=250n
-let wake_ns = wake_s * 1e9
+let gcm = (v(g_p) + v(g_n))/2 - v(vbg)
+meas tran g_fin_v find v(g_p) at=500n
+let g_band = g_fin_v - 0.02
+meas tran wake_s when v(g_p)=g_band rise=1
+meas tran gerr_v find gerr at=299n
+meas tran gopen_v avg gcm from=305n to=315n
+let wake_ns = (wake_s - 100n) * 1e9
 let gerr_mv = gerr_v * 1000
 let gopen_mv = gopen_v * 1000
 echo "wake_ns = $&wake_ns"
