@@ -6,14 +6,14 @@ Echela VGA wake-up under the sequencer
 .include fixture.spice
 
 * timing
-* en follows the clock edge at ten_edge. The synchroniser takes two edges
+* en follows the clock edge at en_edge. The synchroniser takes two edges
 * and pwr_en and fast rise at the third, so fast opens nfast edges later.
 * nfast must equal N_FAST in vga_seq, and the post script refuses a record
 * whose tone peak misses the opening.
 .param tclk     = 20n
-.param ten_edge = 110n
+.param en_edge  = 110n
 .param nfast    = 10
-.param topen    = {ten_edge + (3 + nfast)*tclk}
+.param topen    = {en_edge + (3 + nfast)*tclk}
 .param ftone    = 10e6
 .param phase    = {90 - 360*ftone*topen}
 
@@ -24,7 +24,7 @@ vsn   sn  0  sin({vicm} -10m {ftone} 0 0 {phase})
 * bench clock 50 MHz, reset, and en just after an edge
 vclk  clk    0  pulse(0 {vdd} 10n 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 vrst  rst_n  0  pwl(0 0 50n 0 50.2n {vdd})
-ven   en     0  pwl(0 0 {ten_edge + 0.5n} 0 {ten_edge + 0.7n} {vdd})
+ven   en     0  pwl(0 0 {en_edge + 0.5n} 0 {en_edge + 0.7n} {vdd})
 
 * sequencer
 * One threshold on the input bridge, because a bridge that passes through an

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// N_FAST gives the tail and gate bias about 50 ns to settle through the
+// N_FAST leaves the tail and gate bias over 100 ns to settle through the
 // slow replicas after the fast buffers stop. N_READY is set from the slowest
 // corner: with en just after an edge, ready comes 401 ns after en, over one
 // tone period after the gain and common mode have settled (293 ns).
