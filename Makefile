@@ -10,7 +10,7 @@ LEAVES     := vga_att vga_cc vga_core vga_load vga_inj vga_cmfb vga_bias
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES    := tran ac iip3 supply wake
+BENCHES    := tran ac iip3 supply wake cmfb startup
 
 # signoff's command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
