@@ -11,9 +11,9 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES    := tran ac iip3 supply wake
 
-.PHONY: all sheets netlist rtl test check typical blocks headroom clean
+.PHONY: all sheets netlist rtl layout layout-png test check typical blocks headroom clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # ---- table-drawn sheets ----------------------------------------------------
 DRAWN      := vga_core vga_load vga_inj vga_cmfb vga_bias
@@ -36,6 +36,19 @@ rtl: build/rtl/vga_seq_cosim
 build/rtl/vga_seq_cosim: rtl/vga_seq.sv rtl/vga_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# ---- drawn core -----------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vga_core.gds
+
+build/layout/vga_core.gds: layout/vga_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/vga_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-png: build/layout/vga_core.gds
+	klayout -zz -r doc/tools/layout_png.py -rd gds=$< -rd png=doc/vga_core_layout.png
 
 # ---- tests and sign-off ----------------------------------------------------
 test:

@@ -1,0 +1,337 @@
+# ---------------------------------------------------------------------------
+# vga_core.tcl : common-centroid layout of the gain core
+# ---------------------------------------------------------------------------
+
+# ===========================================================================
+# Sizes
+# ===========================================================================
+# Total W of a device is finger x fingers x units, as in xschem/vga_core.sch.
+#               finger  fingers  units
+set size(M4)  { 5       5        2 }
+set size(M5)  { 5       5        2 }
+set size(M1)  { 5       10       4 }
+set size(M2)  { 5       10       4 }
+set size(M3a) { 10      10       2 }
+set size(M3b) { 10      10       2 }
+set size(M12) { 4       18       2 }
+set size(M13) { 4       18       2 }
+set length    0.15
+
+# terminals: gate, even strips, odd strips
+set net(M4)   { vcas  cas_p  outn  }
+set net(M5)   { vcas  cas_n  outp  }
+set net(M1)   { g_p   tail   cas_p }
+set net(M2)   { g_n   tail   cas_n }
+set net(M3a)  { vtail vss    tail  }
+set net(M3b)  { vtail vss    tail  }
+set net(M12)  { g_p   vdd    sq    }
+set net(M13)  { g_n   vdd    sq    }
+
+# Rows from the bottom. Gate nets are listed from the track nearest the
+# devices outward; channel buses from the bottom of the row.
+#               devices    order  gate tracks    channel buses
+set row(square)  { M12 M13  abba   {g_p g_n}      {vdd sq} }
+set row(tail)    { M3a M3b  split  {vtail}        {vss tail} }
+set row(pair)    { M1  M2   abba   {g_p g_n}      {cas_p tail cas_n} }
+set row(cascode) { M4  M5   abba   {vcas}         {cas_p cas_n outn outp} }
+set rows         { square tail pair cascode }
+
+# metal3 trunks between buses: net, x, width, rows they join
+set trunks {
+    tail   -8.4  1.2  {tail pair}
+    tail   -2.8  1.2  {tail pair}
+    tail    2.8  1.2  {tail pair}
+    tail    8.4  1.2  {tail pair}
+    cas_p  -1.2  0.8  {pair cascode}
+    cas_n   1.2  0.8  {pair cascode}
+}
+
+# ===========================================================================
+# Drawing rules
+# ===========================================================================
+set pitch      0.48
+set unit_gap   0.5
+set row_gap    1.0
+set track      0.38
+set track_gap  0.2
+set edge_gap   0.6
+set gate_width 0.8
+set ring_gap   1.2
+
+proc um {value} {
+    return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# via1 on a vertical metal1 strip under a horizontal metal2 bus
+proc via1 {x y0 y1} {
+    rect m1   [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.03}] [expr {$x + 0.13}] [expr {$y1 - 0.03}]
+}
+
+# via2 where a vertical metal3 trunk crosses a metal2 bus
+proc via2 {x width y0 y1} {
+    set half [expr {$width / 2.0 - 0.05}]
+    rect via2 [expr {$x - $half}] [expr {$y0 + 0.05}] [expr {$x + $half}] [expr {$y1 - 0.05}]
+}
+
+proc label_at {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+
+drc style drc(full)
+load vga_core
+box values 0 0 0 0
+
+# ===========================================================================
+# Rows of devices
+# ===========================================================================
+# The generator paints every cell at its own origin, so each unit is made
+# once and placed as a subcell.
+proc device {finger fingers} {
+    global length cells
+    set key "$finger/$fingers"
+    if {![info exists cells($key)]} {
+        set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+            w $finger l $length nf $fingers guard 0]
+    }
+    return $cells($key)
+}
+
+proc unit_width {fingers} {
+    global pitch
+    return [expr {$fingers * $pitch + 0.29}]
+}
+
+set y 0.0
+set right 0.0
+set tap_rows {}
+foreach name $rows {
+    lassign $row($name) first second order gates buses
+    lassign $size($first) finger fingers units
+    set tracks [llength $gates]
+    set reach [expr {$finger / 2.0 + 0.16 + ($tracks - 1) * ($track + $track_gap) + 0.32}]
+    set yc [expr {$y + $reach}]
+    set center($name) $yc
+    set finger_of($name) $finger
+
+    # unit order, mirrored about the centre
+    set sequence {}
+    for {set index 0} {$index < $units} {incr index} {
+        if {$order eq "split"} {
+            set sequence [linsert $sequence $index $first]
+            lappend sequence $second
+        } elseif {$index % 2 == 0} {
+            lappend sequence $first $second
+        } else {
+            lappend sequence $second $first
+        }
+    }
+    set width [expr {[llength $sequence] * [unit_width $fingers] + ([llength $sequence] - 1) * $unit_gap}]
+    set x [expr {-$width / 2.0}]
+    set span($name) [list $x [expr {-$x}]]
+    set placed($name) {}
+    foreach device $sequence {
+        set xc [expr {$x + [unit_width $fingers] / 2.0}]
+        getcell [device $finger $fingers] child 0 0 parent [um $xc] [um $yc]
+        lappend placed($name) [list $device $xc $fingers]
+        set x [expr {$x + [unit_width $fingers] + $unit_gap}]
+    }
+
+    # dummies at each end, every terminal on vss
+    set dummy [expr {$width / 2.0 + $unit_gap + [unit_width 2] / 2.0}]
+    set dummies($name) [list [expr {-$dummy}] $dummy]
+    foreach xc $dummies($name) {
+        getcell [device $finger 2] child 0 0 parent [um $xc] [um $yc]
+    }
+    set right [expr {max($right, $dummy + [unit_width 2] / 2.0)}]
+
+    # channel buses over the strips
+    set count [llength $buses]
+    set usable [expr {$finger - 0.6}]
+    set height [expr {($usable - ($count - 1) * 0.5) / $count}]
+    set bottom [expr {$yc - $usable / 2.0}]
+    lassign $span($name) x0 x1
+    foreach bus $buses {
+        set top [expr {$bottom + $height}]
+        set channel($name,$bus) [list $bottom $top]
+        rect m2 $x0 $bottom $x1 $top
+        set bottom [expr {$top + 0.5}]
+    }
+
+    # strips onto their buses
+    foreach unit $placed($name) {
+        lassign $unit device xc fingers
+        lassign $net($device) gate even odd
+        for {set strip 0} {$strip <= $fingers} {incr strip} {
+            set signal [expr {$strip % 2 == 0 ? $even : $odd}]
+            set xs [expr {$xc + ($strip - $fingers / 2.0) * $pitch}]
+            if {[info exists channel($name,$signal)]} {
+                lassign $channel($name,$signal) y0 y1
+                via1 $xs $y0 $y1
+            }
+        }
+    }
+
+    # gate straps above and below each unit, onto the unit's own track
+    foreach side {1 -1} {
+        set near [expr {$yc + $side * ($finger / 2.0 + 0.16)}]
+        set far  [expr {$near + $side * (($tracks - 1) * ($track + $track_gap) + 0.26)}]
+        foreach gate $gates {
+            set index [lsearch $gates $gate]
+            set t0 [expr {$near + $side * ($index * ($track + $track_gap) - 0.06)}]
+            set t1 [expr {$t0 + $side * $track}]
+            set gate_track($name,$side,$gate) [list [expr {min($t0, $t1)}] [expr {max($t0, $t1)}]]
+        }
+        foreach unit $placed($name) {
+            lassign $unit device xc fingers
+            set gate [lindex $net($device) 0]
+            set parity [expr {$side == 1 ? 1 : 0}]
+            set first_finger [expr {$xc + ($parity - ($fingers - 1) / 2.0) * $pitch}]
+            set last [expr {$fingers - 1 - (($fingers - 1 - $parity) % 2)}]
+            set last_finger [expr {$xc + ($last - ($fingers - 1) / 2.0) * $pitch}]
+            set s0 [expr {$first_finger - 0.145}]
+            set s1 [expr {$last_finger + 0.145}]
+            rect m1 $s0 [expr {min($near, $far)}] $s1 [expr {max($near, $far)}]
+            lassign $gate_track($name,$side,$gate) t0 t1
+            rect via1 [expr {$s0 + 0.05}] [expr {$t0 + 0.06}] [expr {$s1 - 0.05}] [expr {$t1 - 0.06}]
+        }
+    }
+
+    set y [expr {$yc + $reach + $row_gap}]
+    lappend tap_rows [expr {$yc + $reach + $row_gap / 2.0}]
+}
+set top_edge [expr {$y - $row_gap}]
+set tap_rows [lrange $tap_rows 0 end-1]
+
+# ===========================================================================
+# Gate trunks at the row ends
+# ===========================================================================
+set trunk_x [expr {$right + $edge_gap + $gate_width / 2.0}]
+set ring_x  [expr {$trunk_x + $gate_width / 2.0 + $ring_gap}]
+
+proc gate_trunk {signal x rows_joined} {
+    global gate_track gate_width
+    set ys {}
+    foreach name $rows_joined {
+        foreach side {1 -1} {
+            lassign $gate_track($name,$side,$signal) t0 t1
+            via2 $x $gate_width $t0 $t1
+            lappend ys $t0 $t1
+        }
+    }
+    set ys [lsort -real $ys]
+    rect m3 [expr {$x - $gate_width / 2.0}] [lindex $ys 0] [expr {$x + $gate_width / 2.0}] [lindex $ys end]
+}
+
+# one trunk per gate net, at the far end of the row for a lone net
+foreach name $rows {
+    lassign $row($name) first second order gates buses
+    lassign $dummies($name) left_dummy right_dummy
+    set inner [expr {$right_dummy + [unit_width 2] / 2.0 + $edge_gap + $gate_width / 2.0}]
+    if {[llength $gates] == 2} {
+        set ends [list [expr {-$trunk_x}] $trunk_x]
+    } else {
+        set ends [list [expr {-$inner}]]
+    }
+    lassign $span($name) x0 x1
+    foreach side {1 -1} {
+        foreach gate $gates {
+            lassign $gate_track($name,$side,$gate) t0 t1
+            rect m2 [expr {[lindex $ends 0] - $gate_width / 2.0}] $t0 \
+                [expr {[lindex $ends end] + $gate_width / 2.0 > $x1 ? [lindex $ends end] + $gate_width / 2.0 : $x1}] $t1
+        }
+    }
+    set trunk_of($name) $ends
+}
+gate_trunk g_p   [expr {-$trunk_x}]                 {square pair}
+gate_trunk g_n   $trunk_x                           {square pair}
+gate_trunk vtail [lindex $trunk_of(tail) 0]         {tail}
+gate_trunk vcas  [lindex $trunk_of(cascode) 0]      {cascode}
+
+# ===========================================================================
+# Channel trunks between rows
+# ===========================================================================
+foreach {signal x width joined} $trunks {
+    set ys {}
+    foreach name $joined {
+        lassign $channel($name,$signal) y0 y1
+        via2 $x $width $y0 $y1
+        lappend ys $y0 $y1
+    }
+    set ys [lsort -real $ys]
+    rect m3 [expr {$x - $width / 2.0}] [lindex $ys 0] [expr {$x + $width / 2.0}] [lindex $ys end]
+}
+
+# ===========================================================================
+# Guard ring, dummy ties and the tail row's source bus
+# ===========================================================================
+set ring_bottom [expr {-$ring_gap}]
+set ring_top    [expr {$top_edge + $ring_gap}]
+set ring_mid    [expr {($ring_bottom + $ring_top) / 2.0}]
+box values 0 [um $ring_mid] 0 [um $ring_mid]
+set ring_rules [dict merge $sky130::ruleset {
+    plus_diff_type psd  plus_contact_type psc  sub_type psub
+    full_metal 1  viagb 96  viagt 96  viagl 100  viagr 100
+}]
+sky130::guard_ring [expr {2.0 * $ring_x}] [expr {$ring_top - $ring_bottom}] $ring_rules
+
+# The generator's metal1 leaves notches at the corners, so a plain frame is
+# painted over it; its top and bottom contact rows stop short of the corners.
+foreach yr [list $ring_bottom $ring_top] {
+    rect m1 [expr {-$ring_x - 0.115}] [expr {$yr - 0.115}] [expr {$ring_x + 0.115}] [expr {$yr + 0.115}]
+}
+foreach xr [list [expr {-$ring_x}] $ring_x] {
+    rect m1 [expr {$xr - 0.115}] [expr {$ring_bottom - 0.115}] [expr {$xr + 0.115}] [expr {$ring_top + 0.115}]
+}
+
+# substrate taps between rows
+foreach yt $tap_rows {
+    rect psd [expr {-$ring_x}] [expr {$yt - 0.205}] $ring_x [expr {$yt + 0.205}]
+    rect li  [expr {-$ring_x + 0.42}] [expr {$yt - 0.085}] [expr {$ring_x - 0.42}] [expr {$yt + 0.085}]
+    rect psc [expr {-$ring_x + 0.5}] [expr {$yt - 0.085}] [expr {$ring_x - 0.5}] [expr {$yt + 0.085}]
+}
+
+foreach name $rows {
+    set yc $center($name)
+    set finger $finger_of($name)
+    set y0 [expr {$yc - $finger / 2.0 - 0.39}]
+    set y1 [expr {$yc + $finger / 2.0 + 0.39}]
+    lassign $dummies($name) left_dummy right_dummy
+    set inner [expr {$right_dummy - [unit_width 2] / 2.0 + 0.03}]
+    rect m1 [expr {-$ring_x}] $y0 [expr {-$inner}] $y1
+    rect m1 $inner $y0 $ring_x $y1
+}
+
+lassign $channel(tail,vss) y0 y1
+rect m2 [expr {-$ring_x + 0.2}] $y0 [expr {$ring_x - 0.2}] $y1
+foreach x [list [expr {-$ring_x + 0.5}] [expr {$ring_x - 0.5}]] {
+    via1 $x $y0 $y1
+}
+
+# ===========================================================================
+# Ports
+# ===========================================================================
+label_at g_p   m3 [expr {-$trunk_x}]             $center(pair)
+label_at g_n   m3 $trunk_x                       $center(pair)
+label_at vtail m3 [lindex $trunk_of(tail) 0]     $center(tail)
+label_at vcas  m3 [lindex $trunk_of(cascode) 0]  $center(cascode)
+foreach {signal name} {outp cascode outn cascode sq square vdd square} {
+    lassign $channel($name,$signal) y0 y1
+    label_at $signal m2 0 [expr {($y0 + $y1) / 2.0}]
+}
+label_at vss   m1 [expr {-$ring_x + 0.6}]       $center(square)
+
+# ===========================================================================
+# Output
+# ===========================================================================
+select top cell
+puts "vga_core: [box size]"
+file mkdir build/layout
+gds write build/layout/vga_core.gds
+quit -noprompt
