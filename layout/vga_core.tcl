@@ -38,12 +38,11 @@ set rows         { square tail pair cascode }
 
 # metal3 trunks between buses: net, x, width, rows they join
 set trunks {
-    tail   -8.4  1.2  {tail pair}
-    tail   -2.8  1.2  {tail pair}
-    tail    2.8  1.2  {tail pair}
-    tail    8.4  1.2  {tail pair}
-    cas_p  -1.2  0.8  {pair cascode}
-    cas_n   1.2  0.8  {pair cascode}
+    tail   -5.59  1.2  {tail pair}
+    tail    0     1.2  {tail pair}
+    tail    5.59  1.2  {tail pair}
+    cas_p  -1.4   0.8  {pair cascode}
+    cas_n   1.4   0.8  {pair cascode}
 }
 
 # ===========================================================================
@@ -178,28 +177,43 @@ foreach name $rows {
         }
     }
 
-    # gate straps above and below each unit, onto the unit's own track
-    foreach side {1 -1} {
-        set near [expr {$yc + $side * ($finger / 2.0 + 0.16)}]
-        set far  [expr {$near + $side * (($tracks - 1) * ($track + $track_gap) + 0.26)}]
-        foreach gate $gates {
-            set index [lsearch $gates $gate]
-            set t0 [expr {$near + $side * ($index * ($track + $track_gap) - 0.06)}]
-            set t1 [expr {$t0 + $side * $track}]
-            set gate_track($name,$side,$gate) [list [expr {min($t0, $t1)}] [expr {max($t0, $t1)}]]
-        }
-        foreach unit $placed($name) {
-            lassign $unit device xc fingers
-            set gate [lindex $net($device) 0]
+    # gate straps above and below each unit
+    set near [expr {$finger / 2.0 + 0.16}]
+    foreach unit $placed($name) {
+        lassign $unit device xc fingers
+        set gate [lindex $net($device) 0]
+        set own [expr {[lsearch $gates $gate] == 0 ? 1 : -1}]
+        lappend jumpers($name,$gate) $xc
+        foreach side {1 -1} {
             set parity [expr {$side == 1 ? 1 : 0}]
             set first_finger [expr {$xc + ($parity - ($fingers - 1) / 2.0) * $pitch}]
             set last [expr {$fingers - 1 - (($fingers - 1 - $parity) % 2)}]
             set last_finger [expr {$xc + ($last - ($fingers - 1) / 2.0) * $pitch}]
             set s0 [expr {$first_finger - 0.145}]
             set s1 [expr {$last_finger + 0.145}]
-            rect m1 $s0 [expr {min($near, $far)}] $s1 [expr {max($near, $far)}]
-            lassign $gate_track($name,$side,$gate) t0 t1
-            rect via1 [expr {$s0 + 0.05}] [expr {$t0 + 0.06}] [expr {$s1 - 0.05}] [expr {$t1 - 0.06}]
+            set y0 [expr {$yc + $side * $near}]
+            set y1 [expr {$y0 + $side * 0.26}]
+            rect m1 $s0 [expr {min($y0, $y1)}] $s1 [expr {max($y0, $y1)}]
+            if {$tracks == 1} {
+                rect via1 [expr {$s0 + 0.05}] [expr {min($y0, $y1)}] [expr {$s1 - 0.05}] [expr {max($y0, $y1)}]
+                set gate_track($name,$side,$gate) [list [expr {min($y0, $y1) - 0.06}] [expr {max($y0, $y1) + 0.06}]]
+                continue
+            }
+
+            # Two gate nets share a row, so each keeps its track on one side
+            # only and a metal3 jumper joins its unit's two straps.
+            set ym [expr {($y0 + $y1) / 2.0}]
+            set pad [expr {$side == $own ? $y0 + $side * 0.9 : $y0 + $side * 0.32}]
+            rect via1 [expr {$xc - 0.13}] [expr {min($y0, $y1)}] [expr {$xc + 0.13}] [expr {max($y0, $y1)}]
+            rect m2   [expr {$xc - 0.19}] [expr {min($y0 - $side * 0.06, $pad)}] [expr {$xc + 0.19}] [expr {max($y0 - $side * 0.06, $pad)}]
+            rect via2 [expr {$xc - 0.14}] [expr {$ym - 0.14}] [expr {$xc + 0.14}] [expr {$ym + 0.14}]
+            if {$side == $own} {
+                set t0 [expr {$y0 + $side * 0.52}]
+                set gate_track($name,$side,$gate) [list [expr {min($t0, $pad)}] [expr {max($t0, $pad)}]]
+            }
+        }
+        if {$tracks == 2} {
+            rect m3 [expr {$xc - 0.2}] [expr {$yc - $near - 0.295}] [expr {$xc + 0.2}] [expr {$yc + $near + 0.295}]
         }
     }
 
@@ -220,6 +234,7 @@ proc gate_trunk {signal x rows_joined} {
     set ys {}
     foreach name $rows_joined {
         foreach side {1 -1} {
+            if {![info exists gate_track($name,$side,$signal)]} continue
             lassign $gate_track($name,$side,$signal) t0 t1
             via2 $x $gate_width $t0 $t1
             lappend ys $t0 $t1
@@ -227,32 +242,35 @@ proc gate_trunk {signal x rows_joined} {
     }
     set ys [lsort -real $ys]
     rect m3 [expr {$x - $gate_width / 2.0}] [lindex $ys 0] [expr {$x + $gate_width / 2.0}] [lindex $ys end]
+    label_at $signal m3 $x [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
 }
 
-# one trunk per gate net, at the far end of the row for a lone net
+# gate tracks, from each net's trunk to its farthest unit
 foreach name $rows {
     lassign $row($name) first second order gates buses
     lassign $dummies($name) left_dummy right_dummy
-    set inner [expr {$right_dummy + [unit_width 2] / 2.0 + $edge_gap + $gate_width / 2.0}]
-    if {[llength $gates] == 2} {
-        set ends [list [expr {-$trunk_x}] $trunk_x]
-    } else {
-        set ends [list [expr {-$inner}]]
-    }
     lassign $span($name) x0 x1
-    foreach side {1 -1} {
-        foreach gate $gates {
-            lassign $gate_track($name,$side,$gate) t0 t1
-            rect m2 [expr {[lindex $ends 0] - $gate_width / 2.0}] $t0 \
-                [expr {[lindex $ends end] + $gate_width / 2.0 > $x1 ? [lindex $ends end] + $gate_width / 2.0 : $x1}] $t1
+    if {[llength $gates] == 2} {
+        lassign $gates near_net far_net
+        set near_x [lsort -real $jumpers($name,$near_net)]
+        set far_x  [lsort -real $jumpers($name,$far_net)]
+        lassign $gate_track($name,1,$near_net) t0 t1
+        rect m2 [expr {-$trunk_x - $gate_width / 2.0}] $t0 [expr {[lindex $near_x end] + 0.19}] $t1
+        lassign $gate_track($name,-1,$far_net) t0 t1
+        rect m2 [expr {[lindex $far_x 0] - 0.19}] $t0 [expr {$trunk_x + $gate_width / 2.0}] $t1
+    } else {
+        set inner [expr {$right_dummy + [unit_width 2] / 2.0 + $edge_gap + $gate_width / 2.0}]
+        set trunk_of($name) [expr {-$inner}]
+        foreach side {1 -1} {
+            lassign $gate_track($name,$side,$gates) t0 t1
+            rect m2 [expr {-$inner - $gate_width / 2.0}] $t0 $x1 $t1
         }
     }
-    set trunk_of($name) $ends
 }
 gate_trunk g_p   [expr {-$trunk_x}]                 {square pair}
 gate_trunk g_n   $trunk_x                           {square pair}
-gate_trunk vtail [lindex $trunk_of(tail) 0]         {tail}
-gate_trunk vcas  [lindex $trunk_of(cascode) 0]      {cascode}
+gate_trunk vtail $trunk_of(tail)                    {tail}
+gate_trunk vcas  $trunk_of(cascode)                 {cascode}
 
 # ===========================================================================
 # Channel trunks between rows
@@ -309,18 +327,15 @@ foreach name $rows {
 }
 
 lassign $channel(tail,vss) y0 y1
-rect m2 [expr {-$ring_x + 0.2}] $y0 [expr {$ring_x - 0.2}] $y1
-foreach x [list [expr {-$ring_x + 0.5}] [expr {$ring_x - 0.5}]] {
+set reach_x [expr {[lindex $dummies(tail) 1] + [unit_width 2] / 2.0 + 0.6}]
+rect m2 [expr {-$reach_x}] $y0 $reach_x $y1
+foreach x [list [expr {-$reach_x + 0.2}] [expr {$reach_x - 0.2}]] {
     via1 $x $y0 $y1
 }
 
 # ===========================================================================
 # Ports
 # ===========================================================================
-label_at g_p   m3 [expr {-$trunk_x}]             $center(pair)
-label_at g_n   m3 $trunk_x                       $center(pair)
-label_at vtail m3 [lindex $trunk_of(tail) 0]     $center(tail)
-label_at vcas  m3 [lindex $trunk_of(cascode) 0]  $center(cascode)
 foreach {signal name} {outp cascode outn cascode sq square vdd square} {
     lassign $channel($name,$signal) y0 y1
     label_at $signal m2 0 [expr {($y0 + $y1) / 2.0}]
