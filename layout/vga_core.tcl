@@ -27,8 +27,8 @@ set net(M3b)  { vtail vss    tail  }
 set net(M12)  { g_p   vdd    sq    }
 set net(M13)  { g_n   vdd    sq    }
 
-# Rows from the bottom. Gate nets are listed from the track nearest the
-# devices outward; channel buses from the bottom of the row.
+# Rows from the bottom. Of two gate nets, the first has its track above the
+# row and the second below; channel buses are listed from the bottom.
 #               devices    order  gate tracks    channel buses
 set row(square)  { M12 M13  abba   {g_p g_n}      {vdd sq} }
 set row(tail)    { M3a M3b  split  {vtail}        {vss tail} }
@@ -62,7 +62,8 @@ proc um {value} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
     paint $layer
 }
 
@@ -112,6 +113,9 @@ set right 0.0
 set tap_rows {}
 foreach name $rows {
     lassign $row($name) first second order gates buses
+    if {$size($first) ne $size($second)} {
+        error "$first and $second share a row and must be sized alike"
+    }
     lassign $size($first) finger fingers units
     set tracks [llength $gates]
     set reach [expr {$finger / 2.0 + 0.16 + ($tracks - 1) * ($track + $track_gap) + 0.32}]
@@ -322,8 +326,11 @@ foreach name $rows {
     set y1 [expr {$yc + $finger / 2.0 + 0.39}]
     lassign $dummies($name) left_dummy right_dummy
     set inner [expr {$right_dummy - [unit_width 2] / 2.0 + 0.03}]
-    rect m1 [expr {-$ring_x}] $y0 [expr {-$inner}] $y1
-    rect m1 $inner $y0 $ring_x $y1
+    set outer [expr {$right_dummy + [unit_width 2] / 2.0 + 0.6}]
+    foreach sign {-1 1} {
+        rect m1 [expr {$sign * $inner}] $y0 [expr {$sign * $outer}] $y1
+        rect m1 [expr {$sign * $outer}] [expr {$yc - 0.5}] [expr {$sign * $ring_x}] [expr {$yc + 0.5}]
+    }
 }
 
 lassign $channel(tail,vss) y0 y1
