@@ -41,5 +41,18 @@ let gain_db = db(gain)
 let gm_ms = 1000 * gain / 500
 echo "gain_db = $&gain_db"
 echo "gm_ms = $&gm_ms"
+
+* the same gain from the slope of a +-1 mV DC step, as a check
+alter vdp dc = 0.5m
+alter vdn dc = -0.5m
+op
+let high = v(outp) - v(outn)
+set high = "$&high"
+alter vdp dc = -0.5m
+alter vdn dc = 0.5m
+op
+let low = v(outp) - v(outn)
+let slope_db = db(($high - low) / 2e-3)
+echo "slope_db = $&slope_db"
 .endc
 .end
