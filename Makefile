@@ -15,9 +15,9 @@ BENCHES    := tran ac iip3 supply wake cmfb startup
 # signoff's command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl test check typical blocks headroom clean
+.PHONY: all setup netlist rtl layout layout-png test check typical blocks headroom clean
 
-all: setup netlist rtl
+all: setup netlist rtl layout
 
 # ---- Python environment ----------------------------------------------------
 setup: $(VENV)/done
@@ -43,6 +43,19 @@ rtl: build/rtl/vga_seq_cosim
 build/rtl/vga_seq_cosim: rtl/vga_seq.sv rtl/vga_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# ---- drawn core -----------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vga_core.gds
+
+build/layout/vga_core.gds: layout/vga_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/vga_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-png: build/layout/vga_core.gds
+	klayout -zz -r doc/tools/layout_png.py -rd gds=$< -rd png=doc/vga_core_layout.png
 
 # ---- tests and sign-off ----------------------------------------------------
 test:
