@@ -11,7 +11,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES    := tran ac iip3 supply wake
 
-.PHONY: all sheets netlist rtl test check typical blocks headroom clean
+.PHONY: all sheets netlist rtl test check typical blocks headroom linearity clean
 
 all: netlist rtl
 
@@ -68,6 +68,17 @@ headroom: all
 	@for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim signoff/vga.toml headroom --corner $$corner --schematic || exit 1; \
 	done
+
+# IM3 against tone level at 12 dB and the shunt symmetry test, outside CI
+linearity: all
+	@mkdir -p build/linearity
+	set -o pipefail; $(SIGNOFF) sim signoff/vga.toml symmetry --corner tt --schematic | tee build/linearity/symmetry.log
+	@for corner in $(CORNERS); do \
+	    echo "==== linearity ($$corner, schematic)"; \
+	    $(SIGNOFF) sim signoff/vga.toml linearity --corner $$corner --schematic || exit 1; \
+	    cp build/signoff/vga.sim.linearity/spec/linearity/$$corner/linearity.json build/linearity/$$corner.json; \
+	done
+	$(PYTHON) doc/tools/linearity_plot.py build/linearity doc/linearity.png
 
 clean:
 	rm -rf build

@@ -23,7 +23,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET_DB = 12.0
 TONES = (100e6, 110e6)
 TONE_PEAK = 0.040
-SETTLE = 300e-9
+# Three of the longest bias time constant, Rb (Cc + gate) at ss, about 0.5 us.
+SETTLE = 1.6e-6
 PERIODS = 4
 STEP = 25e-12
 SEARCH_STEPS = 16
@@ -33,17 +34,17 @@ class BenchError(RuntimeError):
     """A simulation that did not give what the measurement needs."""
 
 
-def deck(header, netlist, vcont_text, search, raw_name, supply=1.8):
+def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PEAK):
     """One ngspice deck: search vcont (or take it as given), then the two-tone run."""
     stop = SETTLE + PERIODS / abs(TONES[1] - TONES[0])
-    half = TONE_PEAK / 2
+    half = tone / 2
     lines = [
         "Echela VGA two-tone IIP3 at 12 dB",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "spice" / "vga.spice"}"',
         f'.include "{ROOT / "benches" / "fixture.spice"}"',
-        "* two tones, 40 mV per tone differential peak",
+        f"* two tones, {tone * 1e3:g} mV per tone differential peak",
         f"vsp1 sp sp_tone 0 sin(0 {half} {TONES[0]:g})",
         f"vsp2 sp_tone 0 sin({{vicm}} {half} {TONES[1]:g}) ac 0.5",
         f"vsn1 sn sn_tone 0 sin(0 {-half} {TONES[0]:g})",
@@ -118,19 +119,22 @@ def printed(output, name):
 
 
 def without_injection(netlist_text):
-    """The same leaves with the injection capacitor taken out of vga_inj."""
+    """The same leaves with every unit of the injection capacitor taken out of vga_inj."""
     match = re.search(r"(?ims)^\.subckt\s+vga_inj\b.*?^\.ends\b", netlist_text)
     if not match:
         raise BenchError("the netlist has no subcircuit vga_inj")
-    body = match[0].split("\n")
-    caps = [index for index, line in enumerate(body) if re.search(r"(?i)\bsky130_fd_pr__cap_mim_m3_1\b", line)]
-    if len(caps) != 1:
-        raise BenchError(f"vga_inj holds {len(caps)} MIM capacitors, not the one injection capacitor")
-    cut = caps[0]
-    while cut + 1 < len(body) and body[cut + 1].startswith("+"):
-        del body[cut + 1]
-    del body[cut]
-    return netlist_text[: match.start()] + "\n".join(body) + netlist_text[match.end():]
+    kept, removed, dropping = [], 0, False
+    for line in match[0].split("\n"):
+        if line.startswith("+") and dropping:
+            continue
+        dropping = bool(re.match(r"(?i)x?cinj\w*\s", line))
+        if dropping:
+            removed += 1
+            continue
+        kept.append(line)
+    if not removed:
+        raise BenchError("vga_inj holds no instance named Cinj")
+    return netlist_text[: match.start()] + "\n".join(kept) + netlist_text[match.end():]
 
 
 def measure(raw_path):
@@ -138,25 +142,40 @@ def measure(raw_path):
     return two_tone(plot["time"], plot["v(din)"], plot["v(dout)"], *TONES, start=SETTLE, periods=PERIODS)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--no-compare", action="store_true", help="skip the run without the injection capacitor")
-    args = parser.parse_args(argv)
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise SystemExit(f"iip3: {missing} is not set; run this through signoff") from None
-
-    output = run(folder, "iip3", deck(header, netlist, None, True, "iip3.raw", supply))
+def search_point(header, netlist, folder, supply, tone):
+    """vcont for 12 dB and the two-tone result there, with the injection."""
+    output = run(folder, "iip3", deck(header, netlist, None, True, "iip3.raw", supply, tone))
     top, vcont, gain = (printed(output, name) for name in ("search_gain_top", "search_vcont", "search_gain"))
     if top < TARGET_DB:
         raise BenchError(f"the gain at vcont 0 is {top:.2f} dB, under the {TARGET_DB:g} dB point")
     if abs(gain - TARGET_DB) > 0.05:
         raise BenchError(f"the search ended at {gain:.3f} dB, not {TARGET_DB:g} dB")
-    result = measure(folder / "iip3.raw")
+    return vcont, gain, measure(folder / "iip3.raw")
+
+
+def fixed_point(header, netlist, folder, name, vcont, tone):
+    """The two-tone result at a given vcont."""
+    run(folder, name, deck(header, netlist, f"{vcont:.9g}", False, f"{name}.raw", tone=tone))
+    return measure(folder / f"{name}.raw")
+
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise SystemExit(f"iip3: {missing} is not set; run this through signoff") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--no-compare", action="store_true", help="skip the run without the injection capacitor")
+    parser.add_argument("--tone-mv", type=float, default=TONE_PEAK * 1e3, help="tone level, differential peak per tone")
+    args = parser.parse_args(argv)
+    header, netlist, folder, supply = environment()
+    tone = args.tone_mv * 1e-3
+
+    vcont, gain, result = search_point(header, netlist, folder, supply, tone)
     figures = {
         "vcont_12db_v": vcont,
         "gain_12db_db": gain,
@@ -166,11 +185,11 @@ def main(argv=None):
         "im3_upper_uv": result.im3_upper * 1e6,
     }
 
-    if not args.no_compare:
+    # No row reads the comparison on a mismatch sample, so it is skipped there.
+    if not args.no_compare and not os.environ.get("SIGNOFF_SEED"):
         plain = folder / "cells_noinj.spice"
         plain.write_text(without_injection(netlist.read_text()))
-        run(folder, "iip3_noinj", deck(header, plain, f"{vcont:.9g}", False, "iip3_noinj.raw"))
-        reference = measure(folder / "iip3_noinj.raw")
+        reference = fixed_point(header, plain, folder, "iip3_noinj", vcont, tone)
         figures["iip3_noinj_mv"] = reference.iip3 * 1e3
         figures["cancel_db"] = 20 * math.log10(result.iip3 / reference.iip3)
 

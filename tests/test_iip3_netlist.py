@@ -7,24 +7,44 @@ from echela.iip3 import BenchError, without_injection
 
 NETLIST = """* cells
 .subckt vga_cc a_p a_n g_p g_n vbg fast_b vdd vss
-XC1 g_p a_p sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XCCP g_p a_p sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 .ends
 .subckt vga_inj sq vtail vtail_dc fast fast_b vdd vss
 XR1 sq vss vss sky130_fd_pr__res_high_po W=0.35 L=2 mult=1 m=1
-XCinj vtail sq sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCinj1 vtail sq sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XCinj2 vtail sq sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 + MF=1 m=1
+XCinj3 vtail sq sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XCinj4 vtail sq sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XCw3 vtail vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 XRbt vtail_dc vtail vss sky130_fd_pr__res_high_po W=0.35 L=35 mult=1 m=1
+.ends
+.subckt vga_core g_p g_n outp outn vcas vtail sq vdd vss
+XCinjx tail vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 .ends
 """
 
 
-def test_only_the_injection_capacitor_goes():
+def injection_block(text):
+    return text[text.index(".subckt vga_inj"):text.index(".subckt vga_core")]
+
+
+def test_every_unit_goes():
     plain = without_injection(NETLIST)
-    assert "XCinj" not in plain
-    assert "+ MF=1" not in plain
-    assert "XC1 g_p a_p" in plain
-    assert "XRbt vtail_dc" in plain
-    assert plain.count("\n") == NETLIST.count("\n") - 2
+    block = injection_block(plain)
+    assert "Cinj" not in block
+    assert "+ MF=1" not in block
+    assert plain.count("\n") == NETLIST.count("\n") - 5
+
+
+def test_other_devices_stay():
+    plain = without_injection(NETLIST)
+    block = injection_block(plain)
+    assert "XCw3 vtail vss sky130_fd_pr__cap_mim_m3_1" in block
+    assert "XR1 sq vss" in block
+    assert "XRbt vtail_dc" in block
+    assert "XCCP g_p a_p" in plain
+    assert "XCinjx tail vss" in plain
 
 
 def test_no_injection_block_raises():
@@ -32,7 +52,8 @@ def test_no_injection_block_raises():
         without_injection(NETLIST.replace("vga_inj", "vga_other"))
 
 
-def test_two_capacitors_raise():
-    doubled = NETLIST.replace("XRbt", "XC2 vtail vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5\nXRbt")
+def test_no_injection_capacitor_raises():
+    bare = "\n".join(line for line in NETLIST.split("\n") if not line.startswith(("XCinj", "+")))
+    assert "XCinj1" not in bare
     with pytest.raises(BenchError):
-        without_injection(doubled)
+        without_injection(bare)

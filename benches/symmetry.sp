@@ -1,0 +1,33 @@
+Echela shunt device current through Vds = 0
+* ---------------------------------------------------------------------------
+* symmetry.sp : triode shunt alone, terminals driven antisymmetrically
+* ---------------------------------------------------------------------------
+* The shunt XMSH of vga_att at its size, the gate at the tt 12 dB vcont and
+* the terminals at +vx/2 and -vx/2 about the attenuator's common mode. One
+* copy has its body at vss as in the leaf, the other at the common mode.
+.param vgate = 1.2788
+.param vmid  = 0.55
+
+vg    gate  0     {vgate}
+vcm   cm    0     {vmid}
+vx    x     0     0
+
+* drive
+ep    dp    cm    x  0   0.5
+en    dn    cm    x  0  -0.5
+
+* shunt, body at vss
+vmvss dp    dvss  0
+xmvss dvss  gate  dn  0   sky130_fd_pr__nfet_01v8 L=0.15 W=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
++ nrd=0.0009667 nrs=0.0009667 sa=0 sb=0 sd=0 mult=1
+
+* shunt, body at the common mode
+vmcm  dp    dcm   0
+xmcm  dcm   gate  dn  cm  sky130_fd_pr__nfet_01v8 L=0.15 W=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
++ nrd=0.0009667 nrs=0.0009667 sa=0 sb=0 sd=0 mult=1
+
+.control
+dc vx -0.1 0.1 0.5m
+write symmetry.raw v(x) i(vmvss) i(vmcm)
+.endc
+.end
