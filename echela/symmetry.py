@@ -67,7 +67,7 @@ def figures(path):
     plot = read_raw(path)[0]
     voltage = plot["v(x)"]
     results = {}
-    for body, meter in (("vss", "i(vmvss)"), ("cm", "i(vmcm)")):
+    for body, meter in (("vss", "i(vmvss)"), ("cm", "i(vmcm)"), ("split", "split")):
         fit = odd_fit(voltage, plot[meter])
         results.update({
             f"even_{body}_a": fit.even_residual,
@@ -77,6 +77,8 @@ def figures(path):
             f"d2_below_{body}_a_v2": fit.curvature_below,
             f"d2_above_{body}_a_v2": fit.curvature_above,
         })
+    if "v(mid)" in plot.data:
+        results["split_mid_v"] = float(np.interp(0.0, voltage, plot["v(mid)"]))
     return results
 
 

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import pytest
 
+from echela import iip3
 from echela.iip3 import BenchError, without_injection
 
 NETLIST = """* cells
@@ -57,3 +58,30 @@ def test_no_injection_capacitor_raises():
     assert "XCinj1" not in bare
     with pytest.raises(BenchError):
         without_injection(bare)
+
+
+class Result:
+    def __init__(self, iip3):
+        self.iip3, self.gain, self.im3_lower, self.im3_upper = iip3, 4.0, 1e-4, 1e-4
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", netlist), ("DIR", tmp_path), ("VDD", "1.8")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    calls = []
+    monkeypatch.setattr(iip3, "search_point", lambda *args: (1.27, 12.0, Result(2.0)))
+    monkeypatch.setattr(iip3, "fixed_point", lambda *args: calls.append(args) or Result(1.0))
+    return calls
+
+
+@pytest.mark.parametrize("seed, compared", [("", True), ("3", False)])
+def test_comparison_only_without_a_seed(bench, monkeypatch, capsys, seed, compared):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert iip3.main([]) == 0
+    printed = capsys.readouterr().out
+    assert ("cancel_db = 6.0206" in printed) == compared
+    assert len(bench) == int(compared)
+    assert "iip3_mv = 2000" in printed

@@ -46,9 +46,10 @@ def test_short_or_falling_sweep_fails():
 def test_truncated_raw_fails(tmp_path):
     current = 4e-3 * VOLTAGE + 6.7e-3 * VOLTAGE * np.abs(VOLTAGE)
     path = tmp_path / "symmetry.raw"
-    write_raw(path, {"v(x)": VOLTAGE, "i(vmvss)": current, "i(vmcm)": current})
+    write_raw(path, {"v(x)": VOLTAGE, "i(vmvss)": current, "i(vmcm)": current, "split": 2 * current})
     result = figures(path)
     assert result["ratio_vss_per_v"] == pytest.approx(6.7 / 4.0, rel=1e-6)
+    assert result["g_split_ms"] == pytest.approx(8.0, rel=1e-6)
     path.write_bytes(path.read_bytes()[:-100])
     with pytest.raises(RawError):
         figures(path)

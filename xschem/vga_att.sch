@@ -5,71 +5,88 @@ V {}
 S {}
 E {}
 T {----------------------------------------------------------------
-vga_att.sch   follower attenuator with triode shunt
-----------------------------------------------------------------} -600 -900 0 0 0.4 0.4 {}
-T {Ports
-------------------------} -600 -700 0 0 0.35 0.35 {}
-C {devices/ipin.sym} -560 -620 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -560 -580 0 0 {name=p2 lab=inn}
-C {devices/opin.sym} -560 -540 0 0 {name=p3 lab=a_p}
-C {devices/opin.sym} -560 -500 0 0 {name=p4 lab=a_n}
-C {devices/ipin.sym} -560 -460 0 0 {name=p5 lab=vcont}
-C {devices/ipin.sym} -560 -420 0 0 {name=p6 lab=vbn}
-C {devices/iopin.sym} -560 -380 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -560 -340 0 0 {name=p8 lab=vss}
-T {Followers
-------------------------} -200 -700 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} -140 -560 0 0 {name=MFP L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -160 -560 0 0 {name=l9 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} -120 -590 2 0 {name=l10 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -120 -530 2 0 {name=l11 sig_type=std_logic lab=a_p}
-C {devices/lab_pin.sym} -120 -560 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {5 uA/um, square law gives the common-mode
-IM2 that the pinned tail turns into expansion} -30 -580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -140 -400 0 0 {name=MFN L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -160 -400 0 0 {name=l13 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} -120 -430 2 0 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -120 -370 2 0 {name=l15 sig_type=std_logic lab=a_n}
-C {devices/lab_pin.sym} -120 -400 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {matches MFP} -30 -420 0 0 0.25 0.25 {}
-T {Sinks
-------------------------} -200 -280 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} -140 -140 0 0 {name=MSP L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -160 -140 0 0 {name=l17 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} -120 -170 2 0 {name=l18 sig_type=std_logic lab=a_p}
-C {devices/lab_pin.sym} -120 -110 2 0 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -120 -140 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {vbn recipe, 5 uA/um for 0.5 mA} -30 -160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -140 20 0 0 {name=MSN L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -160 20 0 0 {name=l21 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} -120 -10 2 0 {name=l22 sig_type=std_logic lab=a_n}
-C {devices/lab_pin.sym} -120 50 2 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -120 20 2 0 {name=l24 sig_type=std_logic lab=vss}
-T {matches MSP} -30 0 0 0 0.25 0.25 {}
-T {Shunt
-------------------------} 400 -700 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -560 0 0 {name=MSH L=0.15 W=300 nf=60 mult=1 ad=43.5 as=44.95 pd=317.4 ps=328 nrd=0.0009667 nrs=0.0009667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 -560 0 0 {name=l25 sig_type=std_logic lab=vcont}
-C {devices/lab_pin.sym} 480 -590 2 0 {name=l26 sig_type=std_logic lab=a_p}
-C {devices/lab_pin.sym} 480 -530 2 0 {name=l27 sig_type=std_logic lab=a_n}
-C {devices/lab_pin.sym} 480 -560 2 0 {name=l28 sig_type=std_logic lab=vss}
-T {wide for the span against the low follower
-impedance, and for more drive at 12 dB} 570 -580 0 0 0.25 0.25 {}
-T {Wire loads
-------------------------} 400 -280 0 0 0.35 0.35 {}
-C {devices/capa.sym} 460 -140 0 0 {name=Cwap m=1 value=30f}
-C {devices/lab_pin.sym} 460 -170 2 0 {name=l29 sig_type=std_logic lab=a_p}
-C {devices/lab_pin.sym} 460 -110 2 0 {name=l30 sig_type=std_logic lab=vss}
-T {wire estimate} 550 -160 0 0 0.25 0.25 {}
-C {devices/capa.sym} 460 0 0 0 {name=Cwan m=1 value=30f}
-C {devices/lab_pin.sym} 460 -30 2 0 {name=l31 sig_type=std_logic lab=a_n}
-C {devices/lab_pin.sym} 460 30 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {wire estimate} 550 -20 0 0 0.25 0.25 {}
-C {devices/capa.sym} 800 -140 0 0 {name=Cwvc m=1 value=30f}
-C {devices/lab_pin.sym} 800 -170 2 0 {name=l33 sig_type=std_logic lab=vcont}
-C {devices/lab_pin.sym} 800 -110 2 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire estimate} 890 -160 0 0 0.25 0.25 {}
-C {devices/capa.sym} 800 0 0 0 {name=Cwbn m=1 value=30f}
-C {devices/lab_pin.sym} 800 -30 2 0 {name=l35 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 800 30 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire estimate} 890 -20 0 0 0.25 0.25 {}
+vga_att.sch   follower attenuator with split triode shunt
+----------------------------------------------------------------} -520 -880 0 0 0.4 0.4 {}
+T {Followers and sinks} -200 -740 0 0 0.35 0.35 {}
+T {Shunt, two halves with a DC sink} 320 -740 0 0 0.35 0.35 {}
+T {Wire loads} 920 -740 0 0 0.35 0.35 {}
+N -300 -560 -20 -560 {lab=inp}
+N 20 -620 20 -590 {lab=vdd}
+N 20 -530 20 -450 {lab=a_p}
+N 20 -490 420 -490 {lab=a_p}
+N 20 -390 20 -350 {lab=vss}
+N -20 -420 -100 -420 {lab=vbn}
+N -100 -420 -100 -140 {lab=vbn}
+N -100 -140 -20 -140 {lab=vbn}
+N -300 -260 -20 -260 {lab=inn}
+N 20 -320 20 -290 {lab=vdd}
+N 20 -230 20 -170 {lab=a_n}
+N 20 -200 620 -200 {lab=a_n}
+N 20 -110 20 -80 {lab=vss}
+N 420 -490 420 -430 {lab=a_p}
+N 420 -490 780 -490 {lab=a_p}
+N 620 -270 620 -200 {lab=a_n}
+N 620 -200 780 -200 {lab=a_n}
+N 420 -370 420 -340 {lab=mid}
+N 420 -340 620 -340 {lab=mid}
+N 620 -340 620 -330 {lab=mid}
+N 520 -340 520 -310 {lab=mid}
+C {devices/ipin.sym} -300 -560 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} 780 -490 0 0 {name=p3 lab=a_p}
+C {devices/opin.sym} 780 -200 0 0 {name=p4 lab=a_n}
+C {devices/ipin.sym} -300 -640 0 0 {name=p5 lab=vcont}
+C {devices/ipin.sym} -300 -680 0 0 {name=p6 lab=vbn}
+C {devices/iopin.sym} -300 -720 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -300 -600 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -560 0 0 {name=MFP L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -620 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 20 -560 0 1 {name=l2 lab=vss}
+T {wide at low density: low output impedance against the shunt,
+and square-law common-mode IM2 that the held tail turns into expansion} 60 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -420 0 0 {name=MSP L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -420 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 -350 0 1 {name=l4 lab=vss}
+T {long for output resistance, at the density of the vbn diode} 60 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MFN L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -320 0 1 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 20 -260 0 1 {name=l6 lab=vss}
+T {matches MFP} 60 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MSN L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -140 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 -80 0 1 {name=l8 lab=vss}
+T {matches MSP} 60 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MSHP L=0.15 W=600 nf=120 mult=1 ad=87 as=88.45 pd=634.8 ps=645.4 nrd=0.0004833 nrs=0.0004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l9 lab=vcont}
+C {devices/lab_pin.sym} -100 -420 0 0 {name=l26 lab=vbn}
+C {devices/lab_pin.sym} 420 -340 0 0 {name=l27 lab=mid}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=l10 lab=vss}
+T {twice a single shunt, so the series pair
+keeps the on-resistance and the gain span} 440 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 2 1 {name=MSHN L=0.15 W=600 nf=120 mult=1 ad=87 as=88.45 pd=634.8 ps=645.4 nrd=0.0004833 nrs=0.0004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l11 lab=vcont}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 lab=vss}
+T {matches MSHP} 660 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -280 0 0 {name=MSM L=0.5 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -280 0 0 {name=l13 lab=vbn}
+C {devices/lab_pin.sym} 520 -280 0 1 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 520 -250 0 1 {name=l15 lab=vss}
+T {DC through both halves keeps each channel off Vds = 0; no more,
+because it lowers the followers' impedance at minimum gain.
+A copy of the sinks, so vbn opens it in power-down} 440 -160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 960 -560 0 0 {name=Cwap m=1 value=30f}
+C {devices/lab_pin.sym} 960 -590 0 1 {name=l16 lab=a_p}
+C {devices/lab_pin.sym} 960 -530 0 1 {name=l17 lab=vss}
+C {devices/capa.sym} 960 -420 0 0 {name=Cwan m=1 value=30f}
+C {devices/lab_pin.sym} 960 -450 0 1 {name=l18 lab=a_n}
+C {devices/lab_pin.sym} 960 -390 0 1 {name=l19 lab=vss}
+C {devices/capa.sym} 1080 -560 0 0 {name=Cwvc m=1 value=30f}
+C {devices/lab_pin.sym} 1080 -590 0 1 {name=l20 lab=vcont}
+C {devices/lab_pin.sym} 1080 -530 0 1 {name=l21 lab=vss}
+C {devices/capa.sym} 1080 -420 0 0 {name=Cwbn m=1 value=30f}
+C {devices/lab_pin.sym} 1080 -450 0 1 {name=l22 lab=vbn}
+C {devices/lab_pin.sym} 1080 -390 0 1 {name=l23 lab=vss}
+C {devices/capa.sym} 1200 -560 0 0 {name=Cwmid m=1 value=20f}
+C {devices/lab_pin.sym} 1200 -590 0 1 {name=l24 lab=mid}
+C {devices/lab_pin.sym} 1200 -530 0 1 {name=l25 lab=vss}
+T {wire estimates} 1000 -340 0 0 0.2 0.2 {}

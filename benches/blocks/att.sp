@@ -6,12 +6,13 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/vga_att.spice
 .include ../../build/netlist/vga_cc.spice
+.include ../../build/netlist/vga_bias.spice
 
 .param vdd     = 1.8
 .param vicm    = 1.3
 .param vtone   = 0.02
-.param ibias   = 50u
-.param cgate   = 0.1p
+* M1 and M12 gate capacitance of the core
+.param cgate   = 0.35p
 
 *------------------------------------------------------------------------------
 * Supplies and neighbours
@@ -19,14 +20,13 @@
 vdd   vdd    0     {vdd}
 vss   vss    0     0
 
-* vbn mirror input, 5 uA/um at L=0.5
-ibn   vdd    vbn   {ibias}
-xmbn  vbn    vbn   vss  vss  sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2
-+ ad=1.45 as=2.9 pd=11.16 ps=22.32 mult=1
-
-vbg   vbg    0     1.15
+* reference mirrored from vdd as in the amplifier's fixture
+iref  ref    0     20u
+xpref ref    ref   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir iref   ref   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vpwr  pwr_en 0     {vdd}
 vfst  fast   0     0
-vfb   fast_b 0     {vdd}
+xbias iref pwr_en fast vbn vbg vcas vtail_dc vocm vbo fast_b vdd vss vga_bias
 
 * AGC DAC through 1 kohm
 vcs   vcs    0     0
@@ -79,6 +79,16 @@ foreach cm 1.2 1.3 1.4
   echo "sink_margin_v_$tag = $&margin"
   let ifol_ma = ifol * 1000
   echo "follower_ma_$tag = $&ifol_ma"
+
+  alter vcs dc = $vsup
+  op
+  let mid    = v(xatt.mid)
+  let margin = v(xatt.mid) - @m.xatt.xmsm.msky130_fd_pr__nfet_01v8[vdsat]
+  let ishunt = @m.xatt.xmsm.msky130_fd_pr__nfet_01v8[id] * 1000
+  echo "mid_v_$tag = $&mid"
+  echo "shunt_sink_margin_v_$tag = $&margin"
+  echo "shunt_sink_ma_$tag = $&ishunt"
+  alter vcs dc = 0
 
   ac lin 1 10e6 10e6
   let att   = db((v(a_p) - v(a_n)) / (v(inp) - v(inn)))

@@ -10,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.ticker import NullFormatter, ScalarFormatter
 
 CORNERS = (("tt", "tab:blue"), ("ss", "tab:green"), ("ff", "tab:red"))
 
@@ -31,6 +32,11 @@ def main(folder, output):
     axis.set_yscale("log")
     axis.set_xticks(levels)
     axis.set_xticklabels([f"{level:g}" for level in levels])
+    axis.xaxis.set_minor_formatter(NullFormatter())
+    low, high = axis.get_ylim()
+    axis.set_yticks([tick for tick in (100, 200, 300, 500, 1000, 2000, 3000, 5000, 10000) if low <= tick <= high])
+    axis.yaxis.set_major_formatter(ScalarFormatter())
+    axis.yaxis.set_minor_formatter(NullFormatter())
     axis.set_xlabel("tone level, mV per tone (differential peak)")
     axis.set_ylabel("IIP3, mV per tone")
     axis.grid(True, which="both", linewidth=0.3)

@@ -1,0 +1,43 @@
+# ---------------------------------------------------------------------------
+# tests/test_linearity.py : level-sweep figures
+# ---------------------------------------------------------------------------
+import math
+
+import pytest
+
+from echela.linearity import figures, slope
+
+LEVELS = [5, 10, 20, 40]
+
+
+def points(power, scale, iip3):
+    return {level: {"tone": level * 1e-3, "im3": scale * (level * 1e-3) ** power, "iip3": iip3(level), "gain": 4.0}
+            for level in LEVELS}
+
+
+@pytest.mark.parametrize("power", [3, 2])
+def test_slope_of_a_power_law(power):
+    table = points(power, 1e2, lambda level: 1.0)
+    assert slope(table, 5, 40) == pytest.approx(power, rel=1e-9)
+    assert slope(table, 40, 5) == pytest.approx(power, rel=1e-9)
+
+
+def test_figures_name_every_level_and_case():
+    table = {"vcont": 1.27, "gain": 12.0, "points": {
+        "inj": points(3, 1e2, lambda level: 2.0),
+        "noinj": points(2, 1e1, lambda level: 1.0)}}
+    values = figures(table, LEVELS)
+    assert values["iip3_40mv_mv"] == pytest.approx(2000)
+    assert values["iip3_noinj_5mv_mv"] == pytest.approx(1000)
+    assert values["cancel_10mv_db"] == pytest.approx(20 * math.log10(2))
+    assert values["slope_5_10"] == pytest.approx(3)
+    assert values["slope_noinj_20_40"] == pytest.approx(2)
+
+
+def test_missing_level_fails():
+    table = {"vcont": 1.27, "gain": 12.0, "points": {
+        "inj": points(3, 1e2, lambda level: 2.0),
+        "noinj": points(3, 1e2, lambda level: 1.0)}}
+    del table["points"]["noinj"][20]
+    with pytest.raises(KeyError):
+        figures(table, LEVELS)
