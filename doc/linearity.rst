@@ -412,6 +412,12 @@ thus spans a factor of seven over the corners, and a fixed divider gives
 in-phase cubic at ss fell to almost nothing (4.8 uV on the lower sideband),
 so every injection lowered the IIP3 there.
 
+Note that Cdiv stays in the netlist without injection, so the reference
+changed with the second design. With nothing on vtail but Rbt, the tail gate
+follows the tail node at the difference tone through M3's gate capacitance,
+and the reference IIP3 was 1470, 1644 and 675 mV (design 1). With Cdiv
+holding the gate it is 1248, 1335 and 664 mV (design 2), 1.5 dB lower at tt.
+
 Raising RL for gain margin at ff increased the quadrature part at tt, which
 no injection can cancel, and the cancellation at tt fell to 3.9 dB at best
 (RL L = 4.6 um). The gain margin at ff is therefore not taken from RL.
