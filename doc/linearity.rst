@@ -318,15 +318,17 @@ schematic netlists. The own row cancel_never_hurts holds iip3.cancel_db at
 
 The stretch row (10 dB at every corner) is missed at every corner. The
 wake-up at ff rose from 238 ns in the first cut to 389 ns, because the tail
-gate is 13.9 mV off its final level when the fast phase ends. The power is taken at maximum gain, where MSM carries no current. At the 12 dB
-point its 0.45 mA adds about 0.8 mW at tt.
+gate is 13.9 mV off its final level when the fast phase ends. The power is
+taken at maximum gain, where MSM carries no current. At the 12 dB point its
+0.45 mA adds about 0.8 mW at tt.
 
 5 Design Response
 =================
 
-Three designs were run. Each was simulated with the iip3 and ac benches on a
-copy of the netlists through ``signoff sim`` at each corner. The tuning
-runs of the second design changed one parameter each.
+Three designs were run. Each was simulated with the iip3 bench, and with the
+ac bench where a gain is given, on a copy of the netlists through
+``signoff sim`` one corner at a time. The tuning runs of the second design
+(2a to 2e) changed one or two of its parameters each.
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +418,7 @@ Note that Cdiv stays in the netlist without injection, so the reference
 changed with the second design. With nothing on vtail but Rbt, the tail gate
 follows the tail node at the difference tone through M3's gate capacitance,
 and the reference IIP3 was 1470, 1644 and 675 mV (design 1). With Cdiv
-holding the gate it is 1248, 1335 and 664 mV (design 2), 1.5 dB lower at tt.
+holding the gate it is 1248, 1335 and 664 mV (design 2), 1.4 dB lower at tt.
 
 Raising RL for gain margin at ff increased the quadrature part at tt, which
 no injection can cancel, and the cancellation at tt fell to 3.9 dB at best
