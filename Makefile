@@ -15,7 +15,7 @@ BENCHES    := tran ac iip3 supply wake cmfb startup
 # signoff's command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl layout layout-png test check typical blocks headroom clean
+.PHONY: all setup netlist rtl layout layout-png test check typical blocks headroom linearity clean
 
 all: setup netlist rtl layout
 
@@ -90,6 +90,17 @@ headroom: all
 	@for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim signoff/vga.toml headroom --corner $$corner --schematic || exit 1; \
 	done
+
+# IM3 against tone level at 12 dB and the shunt symmetry test, outside CI
+linearity: all
+	@mkdir -p build/linearity
+	set -o pipefail; $(SIGNOFF) sim signoff/vga.toml symmetry --corner tt --schematic | tee build/linearity/symmetry.log
+	@for corner in $(CORNERS); do \
+	    echo "==== linearity ($$corner, schematic)"; \
+	    $(SIGNOFF) sim signoff/vga.toml linearity --corner $$corner --schematic || exit 1; \
+	    cp build/signoff/vga.sim.linearity/spec/linearity/$$corner/linearity.json build/linearity/$$corner.json; \
+	done
+	$(PYTHON) doc/tools/linearity_plot.py build/linearity doc/linearity.png
 
 clean:
 	rm -rf build
