@@ -29,6 +29,17 @@ foreach tenth 2 3 4
   echo "sink_v_cm1p$tenth = $&sink"
 end
 
+* shunt sink near the 12 dB point, where the shunt halves carry its current
+foreach tenth 2 3 4
+  alterparam vicm = 1.$tenth
+  alterparam vcv = 1.26
+  reset
+  op
+  let midsink = @m.xdut.xamp.xatt.xmsm.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xatt.xmsm.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "midsink_v_cm1p$tenth = $&midsink"
+end
+alterparam vcv = 0
+
 * core, load and CMFB, behind the coupling capacitors
 alterparam vicm = 1.3
 reset

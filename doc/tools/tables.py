@@ -27,6 +27,7 @@ SHORT = {
 
 DEVICES = [
     ("follower", "MFP follower (vga_att)"), ("sink", "MSP sink (vga_att)"),
+    ("midsink", "MSM shunt sink (vga_att)"),
     ("pair", "M1 pair (vga_core)"), ("cascode", "M4 cascode (vga_core)"), ("tail", "M3a tail (vga_core)"),
     ("source", "MP1 load source (vga_load)"), ("otatail", "MNTAIL OTA tail (vga_cmfb)"),
     ("otainput", "MNINS OTA input (vga_cmfb)"), ("outcm", "output common mode (V)"),
