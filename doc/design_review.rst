@@ -13,9 +13,9 @@ The plan was reviewed before design work by reviewers who had only the
 specification, its locked rows and the plan. Each finding below was shown
 with a concrete failing case, and the plan was changed for every one of
 them. A second review of the plan added cases I1 and I2. The status column
-says what the first transistor-level cut does about each finding today. Its
-figures come from ``signoff run signoff/vga.toml`` on the schematic netlists
-unless another run is named.
+says what the design does about each finding today. Its figures come from
+``signoff sim signoff/vga.toml BENCH --corner CORNER`` with the drawn core
+extracted, unless another run or the schematic is named.
 
 2 Findings
 ==========
@@ -56,7 +56,7 @@ or test that covers it, and its status in this cut.
      - serious
      - Buffers on vbg and vtail_dc source 0.5 mA while fast is high; the wake bench prints the gate and tail error when fast opens.
      - wakeup at ss, wake.gate_err_mv and wake.tail_err_mv
-     - fixed: wakeup 329 ns at ss, gate error 4.8 mV and tail error 1.6 mV when fast opens
+     - fixed: wakeup 291 ns at ss with the fitted measurement of C1, gate error 3.5 mV and tail error 5.9 mV as 10 ns means from 5 ns after fast opens (wake bench at ss, extracted core)
    * - R5
      - An nMOS switch at a node near 1.2 V does not turn on at 1.62 V and -40 C.
      - serious
@@ -74,19 +74,19 @@ or test that covers it, and its status in this cut.
      - serious
      - Injection path flat within 0.5 dB and 5 degrees from 10 to 220 MHz. The model's cubic is now taken from two-tone IM3 (case I2).
      - model_iip3; block bench of the injection path
-     - open: the injection phase spreads 12.5 degrees from 10 to 210 MHz (``signoff sim signoff/vga.toml core --corner tt``), magnitude within 0.27 dB; cancellation is 7.7 dB at tt
+     - open: the injection phase spreads 22.8 degrees and its magnitude 1.0 dB from 10 to 220 MHz, against 10.9 degrees before the capacitive divider of C3, because Cinj in series with Cdiv now loads sq more (``signoff sim signoff/vga.toml core --corner tt --schematic``, core among its real neighbours)
    * - R8
      - A CMFB phase margin of 60 degrees at tt falls to about 45 at ss.
      - moderate
      - Design for 70 degrees at tt, lead capacitors across the sense resistors if needed.
      - cmfb_pm at every corner
-     - not built yet: the block bench cmfbloop gives 71 to 76 degrees with a stand-in load; the cmfb bench is pending
+     - fixed: 67, 63 and 70 degrees at tt, ss and ff with the loop broken between cm_out and cm_in of the whole amplifier (cmfb bench, extracted core)
    * - R9
      - Planted faults that cannot fail their rows (a redundant strap, Rbt/100 with HD3 at 10 MHz, swapped CMFB inputs read as 240 degrees).
      - moderate
      - Strap that is its net's sole connection, two-tone cubic for the model, negative margin printed for a loop of the wrong sign.
      - faults check
-     - not built yet (faults)
+     - built: swapped OTA inputs print -180 degrees and fail cmfb_pm; the cas_p trunk left out of the layout script fails LVS (faults check of each configuration); the model fault waits for the model
    * - R10
      - Switching off on the raw en lets several flops resolve one edge differently, and a re-enable then gets a short fast phase.
      - moderate
@@ -111,3 +111,115 @@ or test that covers it, and its status in this cut.
      - The model takes a3 from two-tone IM3 at 100 and 110 MHz at each table point, and the planted tail-resistor fault is judged by the cancellation row.
      - model_iip3, cancellation
      - not built yet (model); rule kept on the pending list
+
+3 Review of the first cut
+=========================
+
+The first cut was run again, its waveforms were read, and its tone level was swept. The table lists those findings and the ones met while mending them, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+     - Status
+   * - C1
+     - When fast opens each Cc holds the tone's instantaneous value, so outp - outn carries -233 mV decaying with 0.53 us at ss. The per-period Fourier amplitude read that ramp as tone and gave 329 ns, while the amplitude fitted with an offset and a slope settled at 575 ns, after ready.
+     - serious
+     - Tone, offset and slope fitted per period on a 2 ns slide, common mode judged on a 10 ns running mean, final values from the last three periods.
+     - tests/test_wake.py and tests/test_settling.py (a 1 dB step under a 233 mV decaying offset to 0.05 dB, gain slower and common mode slower in both orders, an 8 ns common-mode kick, truncated and garbled raw files); wakeup
+     - fixed: 293, 291 and 294 ns at tt, ss and ff (wake bench)
+   * - C2
+     - 10.6 mV of gate and 20.4 mV of tail error as 10 ns means from 5 ns after fast opens, and a first-period gain error of 0.89 dB at ss. The gates charged late in the fast phase, and the vga_cc dummies on fast turned on before the switches opened.
+     - serious
+     - N_FAST 10 and N_READY 17; vga_cc dummies driven from fast_b through a local inverter; switches 70/0.15 with 45.5/0.15 dummies; Mswd 60/0.15.
+     - wake bench gate and tail errors and first-period error at every corner
+     - fixed: errors within 3.5 mV (gate) and 5.9 mV (tail), first-period error within 0.33 dB (wake bench, ss)
+   * - C3
+     - IM3 grew 1.3 to 2.2 dB per dB of tone level at 12 dB, and IIP3 was 203 mV at 5 mV per tone at tt. A single triode shunt at Vds = 0 holds a v|v| term of 1.53 /V of its conductance in BSIM4 4.5.
+     - serious
+     - Shunt split into two 600/0.15 halves with the MSM 80/0.5 sink on vbn (v|v| ratio 0.16 /V); injection through Cinj1 and Cinj2 against the Cdiv divider; own row cancel_never_hurts.
+     - symmetry bench; ``make linearity`` (doc/linearity.rst); iip3 rows
+     - partly fixed: the chain is cubic at every corner (IM3 slope 2.9 to 3.1 dB/dB); the injection does not track the corners, see cancel_never_hurts in the pending list
+   * - C4
+     - vcn and vbp in vga_bias have a zero-current state. With the start-up device removed the gain is -97 to -105 dB and the supply draws 5.5 to 18.6 mA.
+     - serious
+     - Locked row startup on a bench that ramps the supply from 0 V over 10 us with every node at 0 V; the bias needed no change.
+     - startup at every corner; a diagnostic run with the start-up device removed
+     - fixed: 18.9, 21.2 and 15.2 dB at tt, ss and ff (startup bench)
+   * - C5
+     - Cinj was one 60 x 60 um MIM against the kit's 30 um maximum, and the no-injection run accepted exactly one MIM.
+     - moderate
+     - Cinj as kit-size units, every Cinj unit of vga_inj removed by name, and the run fails where it finds none.
+     - tests/test_iip3_netlist.py; cancellation rows
+     - fixed
+   * - C6
+     - The two-tone window opened at 300 ns, under one Rbt Cinj (0.37 us) or Rb Cc (0.43 us).
+     - moderate
+     - Window at 1.6 us, three times the longest constant (Rb with Cc and the gates, 0.53 us at ss); mismatch samples skip the no-injection run.
+     - iip3 rows; a window sweep at ss (697.6, 697.5 and 698.0 mV at 1.2, 1.6 and 2.4 us)
+     - fixed
+   * - C7
+     - The gain from input to output common mode peaked at 20.9 dB near 150 MHz at ss, 13 dB of it through Cinj.
+     - moderate
+     - Printed by the ac bench for the datasheet. The Cdiv divider of C3 lowered it.
+     - ac.cm_peak_db
+     - recorded: 11.2, 13.3 and 8.9 dB near 110 MHz at tt, ss and ff (ac bench)
+   * - C8
+     - ``make check`` stopped without pytest, and ``make typical`` stopped at the supply bench, where 1.29 nA at tt was refused.
+     - moderate
+     - ``make setup`` (a dependency of both README commands) builds a virtual environment from requirements.txt; the supply bench lists ipd_ua in as_printed; ``make check`` ends by listing the open rows.
+     - a fresh clone running the README's two commands with an empty HOME (.ci/run)
+     - fixed
+   * - C9
+     - Five sheets were written by a program from device tables, without wires, with values in place of reasons.
+     - moderate
+     - The writer and ``make sheets`` are removed; every sheet is kept by hand in signal flow with a reason beside each device.
+     - reading the sheets
+     - fixed
+   * - C10
+     - A signed a3 interpolated across the designed null puts the model's IIP3 3.3 dB high.
+     - serious
+     - In-phase and quadrature parts of IM3 tabulated and interpolated apart.
+     - model_iip3
+     - not built yet (model)
+   * - C11
+     - The model's table points take 17 minutes of two-tone runs at ss in series.
+     - moderate
+     - Table points as parallel single-threaded runs.
+     - CI time
+     - not built yet (model)
+   * - C12
+     - The differential offset at ready depended on the tone's phase (-188 mV at the bench's phase, +4 mV at a zero crossing).
+     - moderate
+     - The tone's peak is placed at the opening instant from N_FAST and the clock, and the bench refuses a record more than 10 degrees off.
+     - wake.offset_ready_mv
+     - fixed: -131, -184 and -81 mV at tt, ss and ff (wake bench)
+   * - C13
+     - gain_max at ff cleared its limit by only 0.19 dB on the schematic, and the first core layout took it to 14.93 dB: the g_p and g_n tracks ran side by side with 31 fF between them.
+     - serious
+     - Each gate net keeps one track on its own side of the row, with a metal3 jumper in each unit (2.6 fF between the nets).
+     - gain_max at ff on the extracted core
+     - fixed: 15.24 dB at ff (ac bench); the margin stays under the 1 dB aimed for
+   * - C14
+     - The CMFB OTA's tail kept 0.02 V over Vdsat at ss.
+     - moderate
+     - OTA input pair 16/0.15 and tail 4/0.5.
+     - headroom run at ss; cmfb_pm
+     - fixed: 0.11 V at ss (doc/headroom.rst), phase margin 63 degrees at ss
+   * - C15
+     - At ss with the input common mode at 1.4 V the triode shunt has the least gate drive, and the split shunt of C3 reaches only -3.4 dB.
+     - serious
+     - Own rows gain_max_vicm and gain_min_vicm at 1.2 and 1.4 V.
+     - gain_min_vicm
+     - open: -3.39 dB at ss, 1.4 V (ac bench); the locked gain_min at 1.3 V holds at -5.88 dB
+   * - C16
+     - Cc loses 2.3 to 2.6 dB into the core's gates, against 0.4 dB in the plan, which the 0.1 pF stand-in of the first block bench hid.
+     - moderate
+     - Block benches now run every leaf among its real neighbours.
+     - cc block bench
+     - recorded: -2.46, -2.29 and -2.64 dB at tt, ss and ff; a larger Cc would buy gain margin at ff

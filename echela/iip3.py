@@ -26,7 +26,8 @@ TONE_PEAK = 0.040
 # Three of the longest bias time constant, Rb (Cc + gate) at ss, about 0.5 us.
 SETTLE = 1.6e-6
 PERIODS = 4
-STEP = 25e-12
+# 50 ps gave the same IIP3 as 25 ps within 0.01 dB at tt, in 70 % of the time.
+STEP = 50e-12
 SEARCH_STEPS = 16
 
 
