@@ -446,11 +446,12 @@ N 980 1600 980 1630 {lab=dly}
 N 980 1600 1060 1600 {lab=dly}
 C {sky130_fd_pr/res_high_po.sym} 900 1600 3 0 {name=RDLY model=res_high_po W=0.35 L=70 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1620 0 0 {name=l153 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1660 0 0 {name=CDLY model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1660 0 0 {name=CDLY model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1690 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {RDLY CDLY set the length of fast_early,
-about 65 ns, which the buffers need to
-charge Cc and Cinj} 860 1720 0 0 0.2 0.2 {}
+T {RDLY CDLY set the length of fast_early, sized
+so that the buffers still charge Cc and Cinj
+with the passives low at ss (66 ns there,
+108 ns with them high)} 860 1720 0 0 0.2 0.2 {}
 
 N 1120 1580 1120 1600 {lab=dly_b}
 N 1120 1600 1120 1620 {lab=dly_b}
