@@ -7,9 +7,10 @@ Echela VGA design failure notes
 ===============================
 
 Each note gives what failed, the run that showed it, its cause and the fix
-or its status. Runs are named as the command and corner that made them, and
-every figure comes from the schematic netlists, because no layout is drawn
-yet.
+or its status. Runs are named as the command and corner that made them.
+Notes F1 to F9 come from the schematic netlists, before the core was drawn.
+From F10 on, ``signoff sim signoff/vga.toml`` runs the drawn core extracted
+unless ``--schematic`` is named.
 
 1 Macro and leaves
 ==================
@@ -39,7 +40,8 @@ relaxed through Rbt. Msw was made 100/0.15 (about 2 kohm at ss), a
 half-size dummy on fast_b was added to cancel its charge, and Rbt was cut
 from 200 to 50 kohm so that the larger Cinj of F4 keeps a 0.4 MHz corner and
 a 0.4 us recovery. The same bench then gave 329 ns at ss, 238 ns at tt and
-238 ns at ff (``signoff sim signoff/vga.toml wake --corner ss``, and tt, ff).
+238 ns at ff (``signoff sim signoff/vga.toml wake --corner ss``, and tt, ff),
+with the per-period Fourier reading that F10 replaced.
 
 F3 Maximum gain short at the fast corner
 ----------------------------------------
@@ -147,9 +149,105 @@ vocm comes from a fixed replica current through a scaled copy of RL, so it
 fixes the current in RL rather than the 0.6 V across it. The bias block
 bench gives vocm 50 mV low at ss and 65 mV high at ff, and the CMFB adds
 19 mV of systematic offset at ss (``signoff sim signoff/vga.toml bias
---corner ss`` and ``cmfbloop``). No row fails on it today: the output common
+--corner ss`` and the block bench of the CMFB, since replaced by the cmfb
+bench). No row fails on it today: the output common
 mode at ss is 0.96 V and the rows at ss are met. This is open, and a replica
 current that scales inversely with the resistor would remove it.
+
+F10 Wake-up missed once its gain was fitted honestly
+----------------------------------------------------
+
+With the tone, an offset and a slope fitted per period, the wake bench at
+ss gave 575 ns against 500 ns, ready came 114 ns before the gain settled,
+and the first period after fast opened was 0.89 dB high
+(``signoff sim signoff/vga.toml wake --corner ss --schematic``). Two causes
+added up. The gates charged late in the fast phase, so sq rose and Cinj
+lifted vtail by about 0.2 V just as the fast buffers stopped, and vtail was
+still 19 mV high 1 ns before fast opened. The vga_cc dummies were driven by
+fast, which falls 1 to 3 ns before fast_b rises, so they turned on while the
+switches were still closed and the switches' charge then landed on g
+uncancelled. The fast phase was lengthened from 8 to 10 clock cycles, the
+dummies are now driven from fast_b through a local inverter, they were sized
+to the share of charge that lands on g (about 0.65 of the switch), and Mswd
+became 60/0.15. The same bench then gave 293 ns at tt, ss and ff, and
+N_READY became 17.
+
+F11 A dummy on g cost gain at the fast corner
+---------------------------------------------
+
+With 100/0.15 switches and 65/0.15 dummies, gain_max at ff fell from 15.19
+to 15.09 dB (``signoff sim signoff/vga.toml ac --corner ff --schematic``),
+because a dummy that is on puts its channel capacitance on g, where it
+divides with Cc. The switches are now 70/0.15 with 45.5/0.15 dummies, which
+gave 15.26 dB.
+
+F12 Gate tracks of the first core layout took the maximum gain under 15 dB
+--------------------------------------------------------------------------
+
+On the first drawn core, gain_max at ff came out at 14.93 dB on the
+extracted netlist against 15.19 dB on the schematic
+(``signoff sim signoff/vga.toml ac --corner ff``). The g_p and g_n tracks ran
+side by side 0.2 um apart and every unit's metal1 strap reached under both,
+so Magic found 31 fF between them, which counts double for a differential
+signal and divides Cc down by about 0.26 dB. Each gate net now keeps one
+track on its own side of the row, with a metal3 jumper joining each unit's
+straps, and the two nets share 2.6 fF. The same run then gave 15.17 dB.
+
+F13 A wider CMFB input pair alone lost phase margin
+---------------------------------------------------
+
+To lift the OTA tail's 0.02 V over Vdsat at ss, the input pair was first
+widened from 4/0.15 to 16/0.15 with the tail unchanged. The tail gained only
+0.06 V, and the phase margin fell to 57 degrees at tt and 52 at ss
+(``signoff sim signoff/vga.toml cmfb --corner ss --schematic``), because the
+extra gm raised the unity-gain frequency to 101 MHz. Halving the tail
+current (4/0.5) lowers both Vgs and the tail's own current, so with the
+16/0.15 pair and the 0.3 pF compensation kept the tail has 0.11 V and the
+margin is 67, 63 and 70 degrees at tt, ss and ff.
+
+F14 The split shunt with the first injection over-cancelled
+-----------------------------------------------------------
+
+Splitting the shunt into two 600/0.15 halves with a DC sink made the chain
+cubic, but its own cubic fell about three times, so the unchanged injection
+was 3.8 times too strong: cancel_db was -4.47 dB at tt and -7.23 dB at ss
+(``signoff sim signoff/vga.toml iip3 --corner tt --samples 0 --schematic``).
+The injection now reaches M3 through a capacitive divider (Cinj1 and Cinj2
+against Cdiv1 to Cdiv3), which gave 6.38 dB at tt. A 120/0.5 sink lowered
+the followers' impedance at vcont = vdd and left gain_min at ss at
+-5.17 dB; an 80/0.5 sink gives -5.79 dB. Raising RL for gain margin capped
+the tt cancellation at 3.9 dB whatever the injection, because it grew the
+quadrature part of IM3, and 800 um halves nulled the ss in-phase cubic so
+that any injection hurt (-1.81 dB). Neither was kept. doc/linearity.rst
+holds the runs.
+
+F15 The injection does not follow the corners
+---------------------------------------------
+
+The chain's own in-phase cubic at 12 dB is about 0.7 times the tt value at
+ss and 3 times at ff, while the injection is 1.2 and 0.8 times. No single
+divider then suits every corner: the extracted core gives cancel_db of
+6.47 dB at tt, -0.09 dB at ss and 1.18 dB at ff
+(``signoff sim signoff/vga.toml iip3 --corner CORNER --samples 0``), so the
+own row cancel_never_hurts misses at ss by 0.09 dB, and below 40 mV per tone
+the ss figure is -1.2 to -1.5 dB on the schematic. This is open. A squaring
+pair in moderate inversion, or an injection that scales with the shunt's
+overdrive, are the candidates, and neither has been run.
+
+F16 Fast buffers stopped too early with the passives low at ss
+--------------------------------------------------------------
+
+At the crossing of ss transistors with low passives, the wake bench gave
+1685 ns, with the gates 596 mV low when fast opened
+(``signoff sim doc/crossings/crossings.toml wake --corner ss_low_passives``).
+The fast buffers on vbg and vtail_dc run while fast_early is high, and
+fast_early ends after the RDLY CDLY delay, which falls with the passives.
+The buffer's own gate bias takes about 20 ns to come up after pwr_en, so
+only 14 ns of buffer drive were left, against 36 ns with the passives high,
+and at wake Cc has pushed g below ground, where the pMOS switches barely
+conduct. CDLY was raised from 22 x 22 to 30 x 30 um, which makes fast_early
+66 ns long there and 108 ns at ss. The wake bench then gave 293 to 294 ns
+at tt, ss, ff and the three crossings.
 
 2 Benches and tools
 ===================
@@ -178,3 +276,11 @@ F7 A parameter named pwr switched the bench supply off
 A bench parameter called pwr evaluated to zero, because ngspice reads pwr as
 its built-in power function, so every bench first ran with the macro in
 power-down. The parameters are now called enable and fastlevel.
+
+F17 Three sign-off simulations of one bench shared a folder
+-----------------------------------------------------------
+
+Three ``signoff sim signoff/vga.toml iip3`` runs started together for tt, ss
+and ff, and two of them stopped at once because the first held
+build/signoff/vga.sim.iip3. Runs of one bench side by side now each take
+their own ``--out`` folder.
