@@ -15,7 +15,7 @@ BENCHES    := tran ac iip3 supply wake cmfb startup
 # signoff's command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl layout layout-png test check typical blocks headroom linearity clean
+.PHONY: all setup netlist rtl layout layout-png test check typical blocks headroom linearity crossings clean
 
 all: setup netlist rtl layout
 
@@ -101,6 +101,15 @@ linearity: all
 	    cp build/signoff/vga.sim.linearity/spec/linearity/$$corner/linearity.json build/linearity/$$corner.json; \
 	done
 	$(PYTHON) doc/tools/linearity_plot.py build/linearity doc/linearity.png
+
+# block benches at the corner crossings, outside CI
+CROSSINGS  := ff_low_supply ss_low_passives ff_high_passives
+
+crossings: all
+	@for bench in att cc core bias cmfb wake ac; do for corner in $(CROSSINGS); do \
+	    echo "==== $$bench ($$corner, schematic)"; \
+	    $(SIGNOFF) sim doc/crossings/crossings.toml $$bench --corner $$corner --schematic || exit 1; \
+	done; done
 
 clean:
 	rm -rf build
