@@ -143,7 +143,7 @@ The first cut was run again, its waveforms were read, and its tone level was swe
      - IM3 grew 1.3 to 2.2 dB per dB of tone level at 12 dB, and IIP3 was 203 mV at 5 mV per tone at tt. A single triode shunt at Vds = 0 holds a v|v| term of 1.53 /V of its conductance in BSIM4 4.5.
      - serious
      - Shunt split into two 600/0.15 halves with the MSM 80/0.5 sink on vbn (v|v| ratio 0.16 /V); injection through Cinj1 and Cinj2 against the Cdiv divider; own row cancel_never_hurts.
-     - symmetry bench; ``make linearity`` (doc/linearity.rst); iip3 rows
+     - symmetry bench; ``make linearity`` (the linearity record); iip3 rows
      - partly fixed: the chain is cubic at every corner (IM3 slope 2.9 to 3.1 dB/dB); the injection does not track the corners, see cancel_never_hurts in the pending list
    * - C4
      - vcn and vbp in vga_bias have a zero-current state. With the start-up device removed the gain is -97 to -105 dB and the supply draws 5.5 to 18.6 mA.
@@ -210,7 +210,7 @@ The first cut was run again, its waveforms were read, and its tone level was swe
      - moderate
      - OTA input pair 16/0.15 and tail 4/0.5.
      - headroom run at ss; cmfb_pm
-     - fixed: 0.11 V at ss (doc/headroom.rst), phase margin 63 degrees at ss
+     - fixed: 0.11 V at ss (headroom record), phase margin 63 degrees at ss
    * - C15
      - At ss with the input common mode at 1.4 V the triode shunt has the least gate drive, and the split shunt of C3 reaches only -3.4 dB.
      - serious

@@ -218,7 +218,7 @@ the followers' impedance at vcont = vdd and left gain_min at ss at
 -5.17 dB; an 80/0.5 sink gives -5.79 dB. Raising RL for gain margin capped
 the tt cancellation at 3.9 dB whatever the injection, because it grew the
 quadrature part of IM3, and 800 um halves nulled the ss in-phase cubic so
-that any injection hurt (-1.81 dB). Neither was kept. doc/linearity.rst
+that any injection hurt (-1.81 dB). Neither was kept. The linearity record
 holds the runs.
 
 F15 The injection does not follow the corners
