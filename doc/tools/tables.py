@@ -23,6 +23,24 @@ SHORT = {
     "Cancellation improvement of 10 dB at every corner": "Cancellation, every corner (stretch)",
     "ready rises after gain and common mode have settled": "ready after settling",
     "en to ready, en asserted just after a clock edge": "en to ready",
+    "Model IIP3 at 12 dB gain against the extracted transistors, magnitude of the difference": "Model IIP3 error",
+    "Phase margin of the common-mode feedback loop, loop broken at the OTA output": "CMFB phase margin",
+    "10 MHz gain at Vcont = 0 after the supply rises from 0 over 10 us with pwr_en held high, every node starting at 0 V, transistors": "Gain after a dead start",
+    "Sequencer RTL against its reference model: mismatches in the self-checking bench (Icarus)": "Sequencer bench mismatches",
+    "Sequencer outputs that are unknown after reset, in the Icarus reset test": "Sequencer unknowns after reset",
+    "Sequencer through the kit's stock OpenROAD flow: routing and DRC violations": "Sequencer routing violations",
+    "Sequencer worst setup or hold slack at the slow and fast corners with a 5% derate": "Sequencer worst slack",
+    "Least model IIP3 over the whole gain range, slow corner": "Model IIP3 over the gain range (stretch)",
+    "Maximum gain over vcont with the input common mode at 1.2 and 1.4 V": "Maximum gain, input CM 1.2 and 1.4 V",
+    "Minimum gain over vcont with the input common mode at 1.2 and 1.4 V": "Minimum gain, input CM 1.2 and 1.4 V",
+    "IIP3 at 12 dB gain over that of the netlist without Cinj, every corner": "Injection never lowers IIP3",
+}
+STATUS = {
+    "met on the schematic": "met",
+    "missed on the schematic": "missed, pending",
+    "missed on the schematic (stretch)": "missed (stretch, gates nothing)",
+    "not measured": "not built, pending",
+    "not measured (stretch)": "not built (stretch)",
 }
 
 DEVICES = [
@@ -39,13 +57,14 @@ def results(path):
     lines = ["| Figure | Limit | Worst | Unit | Where | Range over runs | Status |", "|---|---|---|---|---|---|---|"]
     for row in open(path):
         cells = [cell.strip() for cell in row.strip().strip("|").split("|")]
-        if len(cells) != 8 or cells[0] not in SHORT:
+        if len(cells) != 8 or cells[0] in ("Row", "---"):
             continue
         name, limit, worst, unit, where, least, greatest, status = cells
+        if name not in SHORT or status not in STATUS:
+            raise SystemExit(f"{path}: no short form for the row '{name}' or its status '{status}'")
         span = least if least == greatest else f"{least} to {greatest}"
-        status = status.replace("met on the schematic", "met, schematic")
-        status = status.replace("missed on the schematic (stretch)", "missed, schematic (stretch, gates nothing)")
-        lines.append(f"| {SHORT[name]} | {limit} | {worst} | {unit} | {where} | {span} | {status} |")
+        status = STATUS[status]
+        lines.append(f"| {SHORT[name]} | {limit} | {worst or '-'} | {unit} | {where or '-'} | {span or '-'} | {status} |")
     if len(lines) == 2:
         raise SystemExit(f"{path}: no row of the table was recognised")
     return "\n".join(lines)
