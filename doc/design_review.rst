@@ -44,13 +44,13 @@ or test that covers it, and its status in this cut.
      - serious
      - Shunt sized at ss with the input common mode at 1.4 V, ac sweep ends exactly at vdd.
      - gain_min at ss
-     - fixed: gain_min -7.5 dB at ss (ac bench, signoff run)
+     - fixed at 1.3 V: gain_min -5.88 dB at ss (ac bench); missed at 1.4 V, see C15
    * - R3
      - The 20 uA reference alone is four times the power-down limit at ff if it keeps flowing, and a bench that feeds it from outside the metered supply hides that.
      - serious
      - The macro opens the iref path with pwr_en; the bench mirrors iref from the metered supply.
      - powerdown at ff (supply bench)
-     - fixed: 0.17 uA at ff (supply bench, signoff run)
+     - fixed: 0.32 uA at ff (supply bench)
    * - R4
      - At ss each Cc swings about 1.5 V at wake, so a 40 uA bias branch leaves g 0.5 V low when fast opens.
      - serious

@@ -249,6 +249,21 @@ conduct. CDLY was raised from 22 x 22 to 30 x 30 um, which makes fast_early
 66 ns long there and 108 ns at ss. The wake bench then gave 293 to 294 ns
 at tt, ss, ff and the three crossings.
 
+F18 More cascode bias for gain at low supply broke the cancellation
+-------------------------------------------------------------------
+
+The crossing of ff transistors with a 1.62 V supply gives 14.17 dB of
+maximum gain (corner crossings record), because vcas falls with the supply
+and M1 keeps only 0.07 V over Vdsat. As a first attempt RCSX in vga_bias
+was lengthened from 85.64 to 120 um, which raised vcas by 0.15 V. The
+maximum gain rose to 14.74 dB at that crossing and 15.80 dB at ff, and
+gain_min at ss moved from -5.88 to -5.43 dB, but the cancellation fell to
+-1.10 dB at tt and -1.71 dB at ss
+(``signoff sim signoff/vga.toml iip3 --corner tt --samples 0 --schematic``,
+and ss), since the pair's own cubic depends on how close M1 sits to triode
+and the injection is tuned against it. The change was not kept. The miss at
+the crossing is open after this one attempt.
+
 2 Benches and tools
 ===================
 

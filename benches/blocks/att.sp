@@ -7,12 +7,14 @@
 .include ../../build/netlist/vga_att.spice
 .include ../../build/netlist/vga_cc.spice
 .include ../../build/netlist/vga_bias.spice
+.include ../../build/netlist/vga_core.spice
+.include ../../build/netlist/vga_load.spice
+.include ../../build/netlist/vga_inj.spice
+.include ../../build/netlist/vga_cmfb.spice
 
 .param vdd     = 1.8
 .param vicm    = 1.3
 .param vtone   = 0.02
-* M1 and M12 gate capacitance of the core
-.param cgate   = 0.35p
 
 *------------------------------------------------------------------------------
 * Supplies and neighbours
@@ -24,8 +26,10 @@ vss   vss    0     0
 iref  ref    0     20u
 xpref ref    ref   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpmir iref   ref   vdd  vdd  sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vpwr  pwr_en 0     {vdd}
-vfst  fast   0     0
+vpwr  pwr_src 0    {vdd}
+rpwr  pwr_src pwr_en 1k
+vfst  fst_src 0    0
+rfst  fst_src fast 1k
 xbias iref pwr_en fast vbn vbg vcas vtail_dc vocm vbo fast_b vdd vss vga_bias
 
 * AGC DAC through 1 kohm
@@ -48,9 +52,13 @@ rsn   sn     inn   50
 xatt  inp inn a_p a_n vcont vbn vdd vss vga_att
 xcc   a_p a_n g_p g_n vbg fast fast_b vdd vss vga_cc
 
-* core gates M1/M12 and M2/M13
-cgp   g_p    0     {cgate}
-cgn   g_n    0     {cgate}
+* the core loads the coupling, with its own load, injection and CMFB
+xcore g_p g_n outp outn vcas vtail sq vdd vss vga_core
+xload outp outn vpg vdd vss vga_load
+xinj  sq vtail vtail_dc fast fast_b vdd vss vga_inj
+xcmfb outp outn vocm vbo pwr_en vpg vdd vss vga_cmfb
+clp   outp   0     250f
+cln   outn   0     250f
 
 .control
 let supply = @vdd[dc]
