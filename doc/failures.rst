@@ -261,8 +261,15 @@ gain_min at ss moved from -5.88 to -5.43 dB, but the cancellation fell to
 -1.10 dB at tt and -1.71 dB at ss
 (``signoff sim signoff/vga.toml iip3 --corner tt --samples 0 --schematic``,
 and ss), since the pair's own cubic depends on how close M1 sits to triode
-and the injection is tuned against it. The change was not kept. The miss at
-the crossing is open after this one attempt.
+and the injection is tuned against it.
+
+Two more attempts kept the longer RCSX and retuned the injection on the new
+cubic, with the same iip3 runs at tt, ss and ff on the schematic. With Cinj1
+at 21 x 21 um and no Cinj2 the cancellation was 2.70, 0.31 and 0.62 dB, and
+with Cinj1 at 25 x 25 um it was 1.94, -0.12 and 0.85 dB, so the tt optimum
+lies under the specification's 6 dB whatever the injection, with the upper
+IM3 sideband about twice the lower. None of the three was kept, and the
+miss at the crossing is open.
 
 2 Benches and tools
 ===================
