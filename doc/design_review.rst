@@ -56,7 +56,7 @@ or test that covers it, and its status in this cut.
      - serious
      - Buffers on vbg and vtail_dc source 0.5 mA while fast is high; the wake bench prints the gate and tail error when fast opens.
      - wakeup at ss, wake.gate_err_mv and wake.tail_err_mv
-     - fixed: wakeup 291 ns at ss with the fitted measurement of C1, gate error 3.5 mV and tail error 5.9 mV as 10 ns means from 5 ns after fast opens (wake bench at ss, extracted core)
+     - fixed: wakeup 294 ns at ss with the fitted measurement of C1; the buffers' pulse was lengthened for low passives (C18)
    * - R5
      - An nMOS switch at a node near 1.2 V does not turn on at 1.62 V and -40 C.
      - serious
@@ -132,13 +132,13 @@ The first cut was run again, its waveforms were read, and its tone level was swe
      - serious
      - Tone, offset and slope fitted per period on a 2 ns slide, common mode judged on a 10 ns running mean, final values from the last three periods.
      - tests/test_wake.py and tests/test_settling.py (a 1 dB step under a 233 mV decaying offset to 0.05 dB, gain slower and common mode slower in both orders, an 8 ns common-mode kick, truncated and garbled raw files); wakeup
-     - fixed: 293, 291 and 294 ns at tt, ss and ff (wake bench)
+     - fixed: 294 ns at tt, ss and ff (wake bench), 293 to 294 ns at the corner crossings
    * - C2
      - 10.6 mV of gate and 20.4 mV of tail error as 10 ns means from 5 ns after fast opens, and a first-period gain error of 0.89 dB at ss. The gates charged late in the fast phase, and the vga_cc dummies on fast turned on before the switches opened.
      - serious
      - N_FAST 10 and N_READY 17; vga_cc dummies driven from fast_b through a local inverter; switches 70/0.15 with 45.5/0.15 dummies; Mswd 60/0.15.
      - wake bench gate and tail errors and first-period error at every corner
-     - fixed: errors within 3.5 mV (gate) and 5.9 mV (tail), first-period error within 0.33 dB (wake bench, ss)
+     - fixed: gate and tail errors within 3.6 mV and first-period error within 0.12 dB at tt, ss, ff and the crossings (wake bench, schematic runs of the corner crossings record)
    * - C3
      - IM3 grew 1.3 to 2.2 dB per dB of tone level at 12 dB, and IIP3 was 203 mV at 5 mV per tone at tt. A single triode shunt at Vds = 0 holds a v|v| term of 1.53 /V of its conductance in BSIM4 4.5.
      - serious
@@ -223,3 +223,21 @@ The first cut was run again, its waveforms were read, and its tone level was swe
      - Block benches now run every leaf among its real neighbours.
      - cc block bench
      - recorded: -2.46, -2.29 and -2.64 dB at tt, ss and ff; a larger Cc would buy gain margin at ff
+   * - C17
+     - Title adornments in the design review and the failure notes were shorter than their titles, so the documents did not parse.
+     - moderate
+     - Adornments mended; a pytest test parses every document with docutils and fails on any warning.
+     - tests/test_docs.py
+     - fixed
+   * - C18
+     - At the crossing of ss transistors with low passives the fast buffers' RC-timed pulse left 14 ns of drive, the gates were 596 mV low when fast opened, and the wake-up took 1685 ns.
+     - serious
+     - CDLY 30 x 30 um, so that the pulse is 66 ns there and 108 ns at ss.
+     - wake bench of the corner crossings record
+     - fixed: 293.6 ns at that crossing
+   * - C19
+     - The maximum gain is 14.17 dB at ff, 85 C and 1.62 V, because vcas falls with the supply and M1 keeps 0.07 V over Vdsat.
+     - serious
+     - Three attempts with a higher vcas broke the tt cancellation (design failure notes, F18).
+     - ac bench of the corner crossings record
+     - open

@@ -100,9 +100,9 @@ make check
 ```
 
 `signoff` runs corners and mismatch samples side by side on every core. A
-whole `make check` took 6 minutes of wall time and 41 minutes of CPU on 8
-cores, most of it in the two-tone IIP3 runs, so about 25 minutes can be
-expected on 2 cores.
+whole `make check` on a fresh clone took 6.5 minutes of wall time and 43
+minutes of CPU on 8 cores, most of it in the two-tone IIP3 runs, so about
+25 minutes can be expected on 2 cores.
 
 Design-time runs that CI does not make are listed below.
 
