@@ -69,11 +69,11 @@ check: all test
 	@echo "==== rows still open (signoff/pending)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# typical-corner figures of every bench, schematic
+# typical-corner figures of every bench, on the netlists that sign-off uses
 typical: all
 	@for bench in $(BENCHES); do \
-	    echo "==== $$bench (tt, schematic)"; \
-	    $(SIGNOFF) sim signoff/vga.toml $$bench --corner tt --schematic || exit 1; \
+	    echo "==== $$bench (tt, core extracted)"; \
+	    $(SIGNOFF) sim signoff/vga.toml $$bench --corner tt || exit 1; \
 	done
 
 # block benches and headroom, outside CI
