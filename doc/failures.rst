@@ -226,11 +226,14 @@ F15 The injection does not follow the corners
 
 The chain's own in-phase cubic at 12 dB is about 0.7 times the tt value at
 ss and 3 times at ff, while the injection is 1.2 and 0.8 times. No single
-divider then suits every corner: the extracted core gives cancel_db of
-6.47 dB at tt, -0.09 dB at ss and 1.18 dB at ff
+divider then suits every corner: with Cinj2 at 20 x 20 um the extracted
+core gave cancel_db of 6.47 dB at tt, -0.09 dB at ss and 1.18 dB at ff
 (``signoff sim signoff/vga.toml iip3 --corner CORNER --samples 0``), so the
-own row cancel_never_hurts misses at ss by 0.09 dB, and below 40 mV per tone
-the ss figure is -1.2 to -1.5 dB on the schematic. This is open. A squaring
+own row cancel_never_hurts missed at ss, and below 40 mV per tone the ss
+figure was -1.2 to -1.5 dB on the schematic. Cinj2 at 16 x 16 um gives
+6.41, 0.21 and 1.08 dB, which meets that row at 40 mV with 0.21 dB to
+spare. On the schematic alone the tt figure is 5.85 dB, because the core's
+schematic no longer carries the tail node's wiring. The tracking is open. A squaring
 pair in moderate inversion, or an injection that scales with the shunt's
 overdrive, are the candidates, and neither has been run.
 

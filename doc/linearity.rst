@@ -20,7 +20,7 @@ copy of the follower sinks, so vbn turns it off in power-down, and at
 maximum gain (vcont at 0 V) the halves are off and it carries no current.
 
 The injection reaches M3 through a capacitive divider in vga_inj. Cinj1
-(30 x 30 um) and Cinj2 (20 x 20 um) couple sq to vtail, and Cdiv1 to Cdiv3
+(30 x 30 um) and Cinj2 (16 x 16 um) couple sq to vtail, and Cdiv1 to Cdiv3
 (30 x 30 um each) hold vtail to vss. The divider sets the share of the
 squaring pair's IM2 that reaches the tail, flat in frequency, and keeps the
 vtail time constant with Rbt near that of the first cut. Every capacitor is
@@ -399,6 +399,30 @@ ac bench where a gain is given, on a copy of the netlists through
 
 The first cut's row is from the level sweep at 40 mV with the 1.6 us
 window. A dash marks a corner that was not run for that design.
+
+Design 3 was then run with the core drawn and extracted, with the
+following cancellation in dB at tt, ss and ff
+(``signoff sim signoff/vga.toml iip3 --corner CORNER --samples 0``, and
+``--schematic`` for the last column, where vga_core no longer carries wire
+estimates). Cinj2 was set to 16 x 16 um from these runs, the only size of
+the three at which the injection never lowers the IIP3, and the level sweep
+above was not run again on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cinj2
+     - Extracted core, tt / ss / ff
+     - Schematic, tt
+   * - 16 x 16 um (kept)
+     - 6.41 / 0.21 / 1.08
+     - 5.85
+   * - 20 x 20 um
+     - 6.47 / -0.08 / 1.18
+     - 5.96
+   * - 24 x 24 um
+     - 6.04 / -0.42 / 1.30
+     - 5.70
 
 The runs were read further by splitting each IM3 sideband into the part in
 phase with the tones' third-order product and the part in quadrature (a
