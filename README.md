@@ -108,7 +108,9 @@ configuration in `signoff/`, then the open rows):
 make check
 ```
 
-`signoff` runs corners and mismatch samples side by side on every core. A
+`make typical` took 6 minutes on 8 cores, since its iip3 bench also runs the
+ten mismatch samples. `signoff` runs corners and mismatch samples side by
+side on every core. A
 whole `make check` on a fresh clone took 6.5 minutes of wall time and 43
 minutes of CPU on 8 cores, most of it in the two-tone IIP3 runs, so about
 25 minutes can be expected on 2 cores.
