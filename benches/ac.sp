@@ -49,9 +49,11 @@ alter vsn acphase = 0
 ac dec 50 1e6 5e9
 let cm_gain = db((v(outp) + v(outn)) / (v(inp) + v(inn)))
 meas ac cm_peak_db max cm_gain
+* the peak's frequency as the geometric mean of its 0.01 dB edges
 let cm_near = cm_peak_db - 0.01
-meas ac cm_peak_hz when cm_gain = cm_near rise = 1
-let cm_peak_mhz = cm_peak_hz / 1e6
+meas ac cm_edge_lo when cm_gain = cm_near rise = 1
+meas ac cm_edge_hi when cm_gain = cm_near fall = 1
+let cm_peak_mhz = sqrt(cm_edge_lo * cm_edge_hi) / 1e6
 echo "cm_peak_mhz = $&cm_peak_mhz"
 .endc
 .end

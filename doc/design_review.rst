@@ -168,7 +168,7 @@ The first cut was run again, its waveforms were read, and its tone level was swe
      - moderate
      - Printed by the ac bench for the datasheet. The Cdiv divider of C3 lowered it.
      - ac.cm_peak_db
-     - recorded: 11.2, 13.3 and 8.9 dB near 110 MHz at tt, ss and ff (ac bench)
+     - recorded: 10.7, 12.8 and 8.5 dB at 119, 120 and 115 MHz at tt, ss and ff (ac bench); a transient with a 5 mV common-mode tone at 114 MHz gave 10.71 dB at tt against 10.73 dB from the ac run
    * - C8
      - ``make check`` stopped without pytest, and ``make typical`` stopped at the supply bench, where 1.29 nA at tt was refused.
      - moderate
