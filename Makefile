@@ -15,9 +15,9 @@ BENCHES    := tran ac iip3 supply wake cmfb startup
 # signoff's command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl layout layout-png test check typical blocks headroom linearity crossings clean
+.PHONY: all setup netlist rtl layout osdi model layout-png test check typical blocks headroom linearity crossings clean
 
-all: setup netlist rtl layout
+all: setup netlist rtl layout osdi
 
 # ---- Python environment ----------------------------------------------------
 setup: $(VENV)/done
@@ -43,6 +43,21 @@ rtl: build/rtl/vga_seq_cosim
 build/rtl/vga_seq_cosim: rtl/vga_seq.sv rtl/vga_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# ---- behavioural model ----------------------------------------------------
+osdi: build/model/vga.osdi
+
+build/model/vga.osdi: model/vga.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
+
+# each corner's table, committed so that the model runs without the transistors
+model: all
+	@for corner in $(CORNERS); do \
+	    echo "==== model ($$corner, core extracted)"; \
+	    $(SIGNOFF) sim signoff/vga.toml model --corner $$corner || exit 1; \
+	    cp build/signoff/vga.sim.model/spec/model/$$corner/vga_$$corner.spice model/vga_$$corner.spice; \
+	done
 
 # ---- drawn core -----------------------------------------------------------
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -35,7 +35,7 @@ class BenchError(RuntimeError):
     """A simulation that did not give what the measurement needs."""
 
 
-def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PEAK):
+def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PEAK, before_tran=(), save=("dout", "din"), step=STEP):
     """One ngspice deck: search vcont (or take it as given), then the two-tone run."""
     stop = SETTLE + PERIODS / abs(TONES[1] - TONES[0])
     half = tone / 2
@@ -55,7 +55,7 @@ def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PE
         "vfst fst_src 0 0",
         "rfst fst_src fast 1k",
         ".options reltol=1e-5 vntol=1e-7",
-        ".save dout din",
+        f".save {' '.join(save)}",
         ".control",
     ]
     if search:
@@ -90,8 +90,9 @@ def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PE
         ]
     else:
         lines += [f"alter vvc dc = {vcont_text}"]
+    lines += list(before_tran)
     lines += [
-        f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+        f"tran {step:g} {stop:g} 0 {step:g}",
         f"write {raw_name} dout din",
         ".endc",
         ".end",

@@ -27,10 +27,15 @@ class TwoTone:
         return min(self.iip3_lower, self.iip3_upper)
 
 
+def tone_phasor(time, signal, frequency):
+    """Complex peak amplitude of one frequency, cosine phase, on a uniform grid of whole periods."""
+    phase = np.exp(-2j * np.pi * frequency * time)
+    return 2.0 * np.mean((signal - np.mean(signal)) * phase)
+
+
 def tone_amplitude(time, signal, frequency):
     """Peak amplitude of one frequency on a uniform grid that spans whole periods of it."""
-    phase = np.exp(-2j * np.pi * frequency * time)
-    return 2.0 * abs(np.mean((signal - np.mean(signal)) * phase))
+    return abs(tone_phasor(time, signal, frequency))
 
 
 def uniform_window(time, signal, start, length, points):
@@ -46,12 +51,7 @@ def uniform_window(time, signal, start, length, points):
     return grid, np.interp(grid, time, signal)
 
 
-def two_tone(time, vin, vout, f1, f2, start, periods=4, points_per_period=None):
-    """IIP3 per tone, as a peak amplitude in the units of vin.
-
-    The window holds exactly `periods` periods of the difference tone, so the
-    tones and both third-order products fall on exact bins.
-    """
+def _window(time, vin, vout, f1, f2, start, periods, points_per_period):
     low, high = sorted((float(f1), float(f2)))
     difference = high - low
     if difference <= 0:
@@ -62,6 +62,16 @@ def two_tone(time, vin, vout, f1, f2, start, periods=4, points_per_period=None):
     points = int(points_per_period or max(64, int(np.ceil(16 * (2 * high - low) / difference)))) * int(periods)
     grid, sampled_in = uniform_window(time, vin, start, length, points)
     _, sampled_out = uniform_window(time, vout, start, length, points)
+    return low, high, grid, sampled_in, sampled_out
+
+
+def two_tone(time, vin, vout, f1, f2, start, periods=4, points_per_period=None):
+    """IIP3 per tone, as a peak amplitude in the units of vin.
+
+    The window holds exactly `periods` periods of the difference tone, so the
+    tones and both third-order products fall on exact bins.
+    """
+    low, high, grid, sampled_in, sampled_out = _window(time, vin, vout, f1, f2, start, periods, points_per_period)
 
     inputs = [tone_amplitude(grid, sampled_in, frequency) for frequency in (low, high)]
     outputs = [tone_amplitude(grid, sampled_out, frequency) for frequency in (low, high)]
@@ -79,4 +89,38 @@ def two_tone(time, vin, vout, f1, f2, start, periods=4, points_per_period=None):
         im3_upper=float(im3_upper),
         iip3_lower=float(input_amplitude * np.sqrt(output_amplitude / max(im3_lower, floor))),
         iip3_upper=float(input_amplitude * np.sqrt(output_amplitude / max(im3_upper, floor))),
+    )
+
+
+@dataclass
+class Intermod:
+    """Third-order products referred to the phase of the cube of the output tones."""
+    input_amplitude: float
+    output_amplitude: float
+    lower: complex
+    upper: complex
+
+
+def im3_parts(time, vin, vout, f1, f2, start, periods=4, points_per_period=None):
+    """IM3 at 2 f_low - f_high and 2 f_high - f_low as complex parts.
+
+    The real part is in phase with the product of the output tones that a
+    memoryless cubic would make (2 phi_low - phi_high for the lower product),
+    the imaginary part is in quadrature with it, so a time shift of the
+    record leaves both unchanged.
+    """
+    low, high, grid, sampled_in, sampled_out = _window(time, vin, vout, f1, f2, start, periods, points_per_period)
+    inputs = [abs(tone_phasor(grid, sampled_in, frequency)) for frequency in (low, high)]
+    tone_low, tone_high = (tone_phasor(grid, sampled_out, frequency) for frequency in (low, high))
+    if min(inputs) <= 0 or min(abs(tone_low), abs(tone_high)) <= 0:
+        raise ValueError("a tone is missing at the input or the output")
+    product_low = tone_phasor(grid, sampled_out, 2 * low - high)
+    product_high = tone_phasor(grid, sampled_out, 2 * high - low)
+    reference_low = 2 * np.angle(tone_low) - np.angle(tone_high)
+    reference_high = 2 * np.angle(tone_high) - np.angle(tone_low)
+    return Intermod(
+        input_amplitude=float(np.mean(inputs)),
+        output_amplitude=float(np.mean([abs(tone_low), abs(tone_high)])),
+        lower=complex(product_low * np.exp(-1j * reference_low)),
+        upper=complex(product_high * np.exp(-1j * reference_high)),
     )

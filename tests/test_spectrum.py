@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from echela import two_tone
+from echela.spectrum import im3_parts
 
 F1, F2 = 100e6, 110e6
 AMPLITUDE = 0.04
@@ -72,3 +73,49 @@ def test_missing_tone_raises():
     vin = np.zeros_like(time)
     with pytest.raises(ValueError, match="missing"):
         two_tone(time, vin, vin, F1, F2, start=100e-9)
+
+
+# ---- IM3 parts against the phase of the tones' cube -------------------------
+@pytest.mark.parametrize("a1, a3, sign", [(4.0, -2.0, -1), (4.0, 2.0, 1), (-4.0, 2.0, -1)])
+def test_cubic_part_is_in_phase(a1, a3, sign):
+    time, vin, vout = record(F1, F2, lambda x: 0.9 + a1 * x + a3 * x ** 3)
+    parts = im3_parts(time, vin, vout, F1, F2, start=100e-9)
+    exact = 0.75 * abs(a3) * AMPLITUDE ** 3
+    for product in (parts.lower, parts.upper):
+        assert product.real == pytest.approx(sign * exact, rel=0.01)
+        assert abs(product.imag) < 0.01 * exact
+
+
+def test_parts_ignore_a_delay():
+    delay = 1.3e-9
+    time, vin, _ = record(F1, F2, lambda x: x)
+    shifted = np.interp(time - delay, time, vin)
+    vout = 3 * shifted - 1.5 * shifted ** 3
+    parts = im3_parts(time, vin, vout, F1, F2, start=100e-9)
+    assert parts.lower.real == pytest.approx(-0.75 * 1.5 * AMPLITUDE ** 3, rel=0.01)
+    assert abs(parts.lower.imag) < 0.01 * abs(parts.lower.real)
+
+
+@pytest.mark.parametrize("order", [(F1, F2), (F2, F1)])
+def test_quadrature_part_and_sidebands(order):
+    time = np.arange(0, 600e-9, 20e-12)
+    vin = AMPLITUDE * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time + 0.3))
+    tones = 4 * vin
+    lower = 2e-4 * np.cos(2 * np.pi * (2 * F1 - F2) * time - 0.3 + np.pi / 2)
+    upper = -5e-4 * np.cos(2 * np.pi * (2 * F2 - F1) * time + 0.6)
+    parts = im3_parts(time, vin, tones + lower + upper, *order, start=100e-9)
+    assert parts.lower == pytest.approx(2e-4j, abs=2e-6)
+    assert parts.upper == pytest.approx(-5e-4, abs=2e-6)
+    assert parts.output_amplitude == pytest.approx(4 * AMPLITUDE, rel=1e-3)
+
+
+def test_parts_missing_tone_raises():
+    time = np.arange(0, 600e-9, 20e-12)
+    with pytest.raises(ValueError, match="missing"):
+        im3_parts(time, np.zeros_like(time), np.zeros_like(time), F1, F2, start=100e-9)
+
+
+def test_parts_window_outside_run_raises():
+    time, vin, vout = record(F1, F2, lambda x: x)
+    with pytest.raises(ValueError, match="outside the run"):
+        im3_parts(time, vin, vout, F1, F2, start=300e-9)
