@@ -15,7 +15,7 @@ BENCHES    := tran ac iip3 supply wake cmfb startup
 # signoff's command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl layout layout-png test check typical blocks headroom linearity crossings clean
+.PHONY: all setup netlist rtl layout layout-png test check typical seq flow blocks headroom linearity crossings clean
 
 all: setup netlist rtl layout
 
@@ -75,6 +75,13 @@ typical: all
 	    echo "==== $$bench (tt, core extracted)"; \
 	    $(SIGNOFF) sim signoff/vga.toml $$bench --corner tt || exit 1; \
 	done
+
+# sequencer testbenches in Icarus, and the sequencer through the stock flow
+seq: setup
+	$(SIGNOFF) sim signoff/vga.toml seq
+
+flow: setup
+	$(SIGNOFF) sim signoff/vga.toml flow
 
 # block benches and headroom, outside CI
 BLOCKS     := att cc core bias
