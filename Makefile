@@ -15,7 +15,7 @@ BENCHES    := tran ac iip3 supply wake cmfb startup
 # signoff's command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl layout layout-png test check typical blocks headroom linearity crossings clean
+.PHONY: all setup netlist rtl layout layout-png test check typical blocks headroom linearity crossings plots clean
 
 all: setup netlist rtl layout
 
@@ -101,6 +101,27 @@ linearity: all
 	    cp build/signoff/vga.sim.linearity/spec/linearity/$$corner/linearity.json build/linearity/$$corner.json; \
 	done
 	$(PYTHON) doc/tools/linearity_plot.py build/linearity doc/linearity.png
+
+# datasheet curves, outside CI
+# Each signoff sim empties its bench's run folder, so every raw file and log
+# is copied out before the next corner runs.
+PLOTRUNS   := build/plots
+
+plots: all
+	@for corner in $(CORNERS); do test -s build/linearity/$$corner.json || \
+	    { echo "build/linearity/$$corner.json is missing: run make linearity first"; exit 1; }; done
+	@mkdir -p $(PLOTRUNS)
+	@for bench in curves noise wake; do for corner in $(CORNERS); do \
+	    echo "==== $$bench ($$corner, core extracted)"; \
+	    $(SIGNOFF) sim signoff/vga.toml $$bench --corner $$corner || exit 1; \
+	    run=build/signoff/vga.sim.$$bench/spec/$$bench/$$corner; \
+	    cp $$run/$$bench.raw $(PLOTRUNS)/$${bench}_$$corner.raw || exit 1; \
+	    cp $$run/run.log $(PLOTRUNS)/$${bench}_$$corner.log || exit 1; \
+	    if [ -f $$run/post.log ]; then cp $$run/post.log $(PLOTRUNS)/$${bench}_$$corner.post; fi; \
+	done; done
+	$(PYTHON) doc/tools/plots.py $(PLOTRUNS) build/linearity doc
+	$(PYTHON) doc/tools/tables.py noise $(PLOTRUNS) --into doc/datasheet.rst
+	$(PYTHON) doc/tools/tables.py offset $(PLOTRUNS) --into doc/datasheet.rst
 
 # block benches at the corner crossings, outside CI
 CROSSINGS  := ff_low_supply ss_low_passives ff_high_passives

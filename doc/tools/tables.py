@@ -1,12 +1,16 @@
 # ---------------------------------------------------------------------------
-# tables.py : result tables for the README and the headroom record
+# tables.py : result tables for the README, headroom record and datasheet
 # ---------------------------------------------------------------------------
-"""Prints the README's results table from a run's spec/table.md, or the
-headroom table from the output of `make headroom`."""
+"""Prints the README's results table from a run's spec/table.md, the
+headroom table from the output of `make headroom`, or the datasheet's
+electrical characteristics from a run's spec/values.csv."""
 
 import argparse
+import csv
 import re
 import sys
+import tomllib
+from pathlib import Path
 
 SHORT = {
     "Gain at Vcont = 0 less gain at Vcont = vdd, from a transient of the whole amplifier, typical corner": "Gain span, tt",
@@ -92,12 +96,143 @@ def headroom(path):
     return "\n".join(lines)
 
 
+# datasheet rows: sign-off row, parameter, condition
+CHARACTERISTICS = [
+    ("gain_max", "Maximum gain", "10 MHz, highest over vcont"),
+    ("gain_min", "Minimum gain", "10 MHz, lowest over vcont"),
+    ("function", "Gain span, transient", "20 mV tone at 10 MHz, vcont 0 against vdd"),
+    ("gain_max_vicm", "Maximum gain, input CM 1.2 and 1.4 V", "as maximum gain"),
+    ("gain_min_vicm", "Minimum gain, input CM 1.2 and 1.4 V", "as minimum gain"),
+    ("bandwidth", "-3 dB bandwidth", "vcont 0, 250 fF per output"),
+    ("iip3", "IIP3 per tone", "12 dB gain, 40 mV tones at 100 and 110 MHz"),
+    ("iip3_mismatch", "IIP3 per tone, mismatch", "as IIP3, 10 fixed-seed samples"),
+    ("cancel_never_hurts", "IIP3 with Cinj over IIP3 without", "as IIP3"),
+    ("power", "Supply power", "enabled, vcont 0"),
+    ("powerdown", "Power-down supply current", "pwr_en low, reference included"),
+    ("wakeup", "Wake-up time", "en to gain within 0.5 dB and CM within 20 mV"),
+    ("wake_ready_time", "en to ready", "en just after a clock edge"),
+    ("wake_ready_settled", "ready after settling", "ready less wake-up time"),
+    ("cmfb_pm", "CMFB phase margin", "loop broken between cm_out and cm_in"),
+    ("startup", "Gain after a dead start", "10 us supply ramp from 0 V, vcont 0"),
+]
+# limits shown where a figure serves more than one row
+LIMIT_TEXT = {"cancel_never_hurts": "at least 6 at tt, 0 at ss and ff"}
+
+
+def limits(config):
+    """Every row's limit text, from a configuration and the files that it includes."""
+    rows, pending = {}, [Path(config)]
+    while pending:
+        path = pending.pop()
+        data = tomllib.loads(path.read_text())
+        included = data.get("include", [])
+        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+        for row in data.get("spec", []):
+            words = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
+            rows[row["name"]] = (" and ".join(word for word in words if word), row.get("unit", ""))
+    return rows
+
+
+def number(value):
+    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+
+
+def datasheet(source, config="signoff/vga.toml"):
+    bounds = limits(config)
+    runs = {}
+    for record in csv.DictReader(open(source)):
+        runs.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Parameter", "     - Condition", "     - Min",
+             "     - Typ", "     - Max", "     - Unit", "     - Specification"]
+    for row, parameter, condition in CHARACTERISTICS:
+        if row not in runs:
+            raise SystemExit(f"{source}: no figure for the row {row}")
+        if row not in bounds:
+            raise SystemExit(f"{config}: no row named {row}")
+        limit, unit = bounds[row]
+        values = [value for _, value in runs[row]]
+        typical = [value for where, value in runs[row] if where == "tt"]
+        low, high = number(min(values)), number(max(values))
+        if len(values) == 1 and not typical:
+            low, high = ("", high) if limit.startswith("at most") else (low, "")
+        elif len(values) == 1:
+            low = high = ""
+        seen = {where.split()[0] for where, _ in runs[row]}
+        where = ", ".join(corner for corner in CORNERS if corner in seen)
+        lines += [f"   * - {parameter}", f"     - {condition} ({where})", f"     - {low}",
+                  f"     - {number(typical[0]) if typical else ''}", f"     - {high}", f"     - {unit}",
+                  f"     - {LIMIT_TEXT.get(row, limit)}"]
+    return "\n".join(lines)
+
+
+NOISE = [
+    ("vcont_12db_v", "vcont at the 12 dB point (V)", "{:.3f}"),
+    ("gain_db_max", "Gain at 10 MHz, vcont 0 (dB)", "{:.2f}"),
+    ("noise_nv_max", "Input noise at 100 MHz, vcont 0 (nV/sqrt(Hz))", "{:.2f}"),
+    ("noise_uv_max", "Input noise 10 to 500 MHz, vcont 0 (uV rms)", "{:.1f}"),
+    ("nf_db_max", "Noise figure at 100 MHz, vcont 0 (dB)", "{:.1f}"),
+    ("noise_nv_g12", "Input noise at 100 MHz, 12 dB (nV/sqrt(Hz))", "{:.2f}"),
+    ("noise_uv_g12", "Input noise 10 to 500 MHz, 12 dB (uV rms)", "{:.1f}"),
+    ("nf_db_g12", "Noise figure at 100 MHz, 12 dB (dB)", "{:.1f}"),
+    ("rpoly_noise_ratio", "Poly resistor noise over 4kTR", "{:.3f}"),
+]
+OFFSET = [
+    ("offset_ready_mv", "Differential output offset at ready (mV)", "{:.0f}"),
+    ("final_amp_mv", "Settled output tone, differential peak (mV)", "{:.0f}"),
+    ("fast_ns", "en to fast falling (ns)", "{:.1f}"),
+    ("wake_ns", "en to settled (ns)", "{:.1f}"),
+    ("ready_ns", "en to ready (ns)", "{:.1f}"),
+]
+HEADINGS = {"tt": "tt (1.8 V, 27 C)", "ss": "ss (1.62 V, -40 C)", "ff": "ff (1.98 V, 85 C)"}
+
+
+def printed(path):
+    """The last value printed under each name in a run's log."""
+    if not path.exists():
+        raise SystemExit(f"{path} is missing: run make plots")
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+\d.eE]+)\s*$", path.read_text())}
+
+
+def by_corner(folder, pattern, rows):
+    figures = {corner: printed(Path(folder) / pattern.format(corner=corner)) for corner in CORNERS}
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {HEADINGS[corner]}" for corner in CORNERS]
+    for name, label, form in rows:
+        lines.append(f"   * - {label}")
+        for corner in CORNERS:
+            if name not in figures[corner]:
+                raise SystemExit(f"{folder}: no {name} at {corner}")
+            lines.append(f"     - {form.format(figures[corner][name])}")
+    return "\n".join(lines)
+
+
+def replace_between(path, text, name):
+    """Put text between the comment lines `.. begin NAME` and `.. end NAME` of a document."""
+    document = Path(path).read_text()
+    pattern = re.compile(rf"(?ms)^(\.\. begin {name}\n).*?^(\.\. end {name}\n)")
+    if not pattern.search(document):
+        raise SystemExit(f"{path}: no '.. begin {name}' and '.. end {name}' lines")
+    Path(path).write_text(pattern.sub(lambda match: f"{match[1]}\n{text}\n\n{match[2]}", document))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=("results", "headroom"))
-    parser.add_argument("source")
+    parser.add_argument("kind", choices=("results", "headroom", "datasheet", "noise", "offset"))
+    parser.add_argument("source", help="a run's table.md or values.csv, the headroom log, or the make plots folder")
+    parser.add_argument("--into", help="write the table into this document between its begin and end lines")
     args = parser.parse_args(argv)
-    print(results(args.source) if args.kind == "results" else headroom(args.source))
+    tables = {
+        "results": lambda: results(args.source),
+        "headroom": lambda: headroom(args.source),
+        "datasheet": lambda: datasheet(args.source),
+        "noise": lambda: by_corner(args.source, "noise_{corner}.log", NOISE),
+        "offset": lambda: by_corner(args.source, "wake_{corner}.post", OFFSET),
+    }
+    table = tables[args.kind]()
+    if args.into:
+        replace_between(args.into, table, {"datasheet": "characteristics"}.get(args.kind, args.kind))
+    else:
+        print(table)
     return 0
 
 
