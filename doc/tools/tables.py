@@ -121,12 +121,13 @@ LIMIT_TEXT = {"cancel_never_hurts": "at least 6 at tt, 0 at ss and ff"}
 
 def limits(config):
     """Every row's limit text, from a configuration and the files that it includes."""
+    root = Path(config).resolve().parents[1]
     rows, pending = {}, [Path(config)]
     while pending:
         path = pending.pop()
         data = tomllib.loads(path.read_text())
         included = data.get("include", [])
-        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+        pending += [root / name for name in ([included] if isinstance(included, str) else included)]
         for row in data.get("spec", []):
             words = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
             rows[row["name"]] = (" and ".join(word for word in words if word), row.get("unit", ""))
