@@ -86,13 +86,13 @@ or test that covers it, and its status in this cut.
      - moderate
      - Strap that is its net's sole connection, two-tone cubic for the model, negative margin printed for a loop of the wrong sign.
      - faults check
-     - built: swapped OTA inputs print -180 degrees and fail cmfb_pm; the cas_p trunk left out of the layout script fails LVS (faults check of each configuration); the model fault waits for the model
+     - built: swapped OTA inputs print -180 degrees and fail cmfb_pm; the cas_p trunk left out of the layout script fails LVS; ready raised one count early fails seq_bench; MODEL_FAULT_STATUS
    * - R10
      - Switching off on the raw en lets several flops resolve one edge differently, and a re-enable then gets a short fast phase.
      - moderate
      - Deassertion passes through the same two-flop synchroniser.
      - seq bench (pulses during the fast phase and shorter than a cycle)
-     - fixed in the RTL; its bench is not built yet
+     - fixed in the RTL; the seq bench drives en low during the fast phase and the count, a pulse shorter than a cycle and a low glitch, with no mismatch (seq bench)
    * - R11
      - A redraw of mismatch between the vcont search and the two-tone run would measure two different samples.
      - moderate
@@ -108,9 +108,9 @@ or test that covers it, and its status in this cut.
    * - I2
      - A cubic taken from HD3 sees the injection only at 2f, so at a good null the model IIP3 is up to 5 dB off a correct circuit.
      - serious
-     - The model takes a3 from two-tone IM3 at 100 and 110 MHz at each table point, and the planted tail-resistor fault is judged by the cancellation row.
-     - model_iip3, cancellation
-     - not built yet (model); rule kept on the pending list
+     - The model takes its cubic from two-tone IM3 at 100 and 110 MHz at each table point, with the in-phase and quadrature parts tabulated apart because the injection nulls the in-phase part near 12 dB.
+     - model_iip3, model_iip3_own
+     - MODEL_I2_STATUS
 
 3 Review of the first cut
 =========================

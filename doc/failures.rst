@@ -309,3 +309,33 @@ Three ``signoff sim signoff/vga.toml iip3`` runs started together for tt, ss
 and ff, and two of them stopped at once because the first held
 build/signoff/vga.sim.iip3. Runs of one bench side by side now each take
 their own ``--out`` folder.
+
+F19 The first model read its IIP3 6 dB high
+-------------------------------------------
+
+The first model bench at tt gave the model an IIP3 of 5046 mV at 12 dB
+against 2524 mV for the transistors, and 6.3 dB off at the midway point.
+The bench tabulates the IM3 parts relative to the gain, while the model
+applied them as an absolute cubic, so its IM3 was low by the gain (about 4
+at 12 dB). The model now applies the cubic inside the gain,
+p g (vid - c vid^3), and the same table gave 2528 mV (0.01 dB) and
+-0.17 dB at the midway point. A test feeds a known cubic through the
+coefficient's equation.
+
+F20 The sequencer testbench hung on a sequencer that never raised fast
+----------------------------------------------------------------------
+
+The first testbench waited for a falling edge of fast with no limit, so an
+edited copy of the RTL that kept its count when en fell hung the run. The
+wait now ends after N_FAST + 8 edges and counts a failure, and a 1 ms
+watchdog ends the run without count lines, which makes the seq bench fail.
+
+F21 A model table point missed its gain by 0.2 dB at the knee
+-------------------------------------------------------------
+
+At ff the points were first placed on a sweep refined only where a 0.1 V
+step moved the gain by over 1 dB. Between 1.1 and 1.2 V the gain fell by
+0.87 dB with a bend, and the point meant for 14.25 dB landed at 14.47 dB,
+1.07 dB from the next one. The sweep is now refined wherever a step moves
+the gain by over 0.5 dB, and the bench prints the widest step between the
+points near 12 dB (table_fine_step_db).

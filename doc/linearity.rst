@@ -86,10 +86,8 @@ factor of ten, and the split shunt is used in vga_att.
 per tone at the 12 dB vcont found with 40 mV tones, with and without Cinj,
 at tt, ss and ff on the schematic netlists. The points run as parallel
 single-threaded ngspice processes, two at a time. It takes about 15 minutes
-and is not part of CI. The tables were made with the two-tone step at
-25 ps and before the CMFB and fast-buffer changes in the design failure notes
-(F13 and F16). The bench now steps at 50 ps, which gave the same IIP3 within
-0.01 dB at tt, and neither change acts on the differential signal path.
+and is not part of CI. The first cut's table was made with the two-tone step at 25 ps, the
+second with the bench's 50 ps, which gave the same IIP3 within 0.01 dB at tt.
 
 The first cut (single 300/0.15 shunt, four Cinj units, no divider) gave the
 IIP3 below in mV per tone, with the slope of IM3 in dB per dB of tone level
@@ -149,8 +147,9 @@ from 5 to 40 mV. An exactly cubic chain has a slope of 3.
      - 1.99
 
 The first cut met the 250 mV row only at 40 mV, and its 7.3 dB
-cancellation at tt was a notch at that level. The design of section 1 gives
-the following, from the same command.
+cancellation at tt was a notch at that level. The design of
+section 1 (Cinj2 at 16 x 16 um) gives the following, from the same command
+on the schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -163,50 +162,50 @@ the following, from the same command.
      - 60 mV
      - Slope 5 to 40 mV
    * - tt, with Cinj
-     - 2232
-     - 2234
-     - 2275
-     - 2480
-     - 1671
-     - 2.90
+     - 2218
+     - 2254
+     - 2294
+     - 2320
+     - 1578
+     - 2.96
    * - tt, without Cinj
      - 1251
-     - 1278
-     - 1279
-     - 1190
-     - 1008
+     - 1276
+     - 1277
+     - 1184
+     - 1005
      - 3.05
    * - ss, with Cinj
-     - 1113
-     - 1104
-     - 1108
-     - 1284
-     - 1401
-     - 2.86
+     - 1128
+     - 1121
+     - 1125
+     - 1292
+     - 1384
+     - 2.87
    * - ss, without Cinj
-     - 1279
-     - 1306
-     - 1315
-     - 1198
-     - 1145
+     - 1262
+     - 1289
+     - 1297
+     - 1186
+     - 1137
      - 3.06
    * - ff, with Cinj
-     - 850
-     - 854
-     - 843
-     - 796
-     - 730
+     - 846
+     - 849
+     - 838
+     - 791
+     - 723
      - 3.06
    * - ff, without Cinj
-     - 723
-     - 725
-     - 719
-     - 689
+     - 727
+     - 729
+     - 722
+     - 691
      - 643
      - 3.04
 
 The chain is now cubic from 5 to 40 mV at every corner, with and without
-Cinj, and the IIP3 is 730 mV or more at every level. The cancellation in dB
+Cinj, and the IIP3 is 720 mV or more at every level. The cancellation in dB
 at each level follows.
 
 .. list-table::
@@ -219,27 +218,27 @@ at each level follows.
      - 40 mV
      - 60 mV
    * - tt
-     - 5.03
-     - 4.85
-     - 5.00
-     - 6.38
-     - 4.39
+     - 4.97
+     - 4.94
+     - 5.09
+     - 5.85
+     - 3.92
    * - ss
-     - -1.20
-     - -1.46
-     - -1.48
-     - 0.60
-     - 1.75
+     - -0.98
+     - -1.21
+     - -1.24
+     - 0.74
+     - 1.71
    * - ff
-     - 1.41
-     - 1.42
-     - 1.38
-     - 1.26
-     - 1.10
+     - 1.32
+     - 1.33
+     - 1.30
+     - 1.17
+     - 1.02
 
 Note that the rows are judged at 40 mV only. Below 40 mV the injection
-lowers the IIP3 at ss by up to 1.5 dB, and the 6 dB at tt is reached only at
-40 mV. Above 40 mV a fifth-order part appears at tt and ss.
+lowers the IIP3 at ss by up to 1.2 dB, and at tt the cancellation is
+5.85 dB at 40 mV on the schematic and about 5 dB below it. Above 40 mV a fifth-order part appears at tt and ss.
 
 .. figure:: linearity.png
 

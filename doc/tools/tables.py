@@ -38,11 +38,13 @@ SHORT = {
     "Maximum gain over vcont with the input common mode at 1.2 and 1.4 V": "Maximum gain, input CM 1.2 and 1.4 V",
     "Minimum gain over vcont with the input common mode at 1.2 and 1.4 V": "Minimum gain, input CM 1.2 and 1.4 V",
     "IIP3 at 12 dB gain over that of the netlist without Cinj, every corner": "Injection never lowers IIP3",
+    "The model's own IIP3 at 12 dB gain, on its table from this corner": "Model IIP3 at 12 dB",
 }
 STATUS = {
     "met on the schematic": "met",
     "missed on the schematic": "missed, pending",
     "missed on the schematic (stretch)": "missed (stretch, gates nothing)",
+    "met on the schematic (stretch)": "met (stretch)",
     "not measured": "not built, pending",
     "not measured (stretch)": "not built (stretch)",
 }
@@ -114,6 +116,8 @@ CHARACTERISTICS = [
     ("wake_ready_settled", "ready after settling", "ready less wake-up time"),
     ("cmfb_pm", "CMFB phase margin", "loop broken between cm_out and cm_in"),
     ("startup", "Gain after a dead start", "10 us supply ramp from 0 V, vcont 0"),
+    ("model_iip3", "Model IIP3 error", "model against transistors at 12 dB, magnitude"),
+    ("model_iip3_own", "Model IIP3 per tone", "model at its own 12 dB point"),
 ]
 # limits shown where a figure serves more than one row
 LIMIT_TEXT = {"cancel_never_hurts": "at least 6 at tt, 0 at ss and ff"}
@@ -184,13 +188,25 @@ OFFSET = [
     ("wake_ns", "en to settled (ns)", "{:.1f}"),
     ("ready_ns", "en to ready (ns)", "{:.1f}"),
 ]
+MODEL = [
+    ("transistor_vcont_v", "vcont at 12 dB, transistors (V)", "{:.4f}"),
+    ("model_vcont_v", "vcont at 12 dB, model (V)", "{:.4f}"),
+    ("transistor_iip3_mv", "IIP3 at 12 dB, transistors (mV)", "{:.0f}"),
+    ("iip3_mv", "IIP3 at 12 dB, model (mV)", "{:.0f}"),
+    ("iip3_err_db", "Model against transistors at 12 dB, magnitude (dB)", "{:.2f}"),
+    ("midway_gain_db", "Gain at the midway check (dB)", "{:.2f}"),
+    ("midway_err_db", "Model against transistors there, magnitude (dB)", "{:.2f}"),
+    ("table_fine_step_db", "Widest step between points near 12 dB (dB)", "{:.2f}"),
+    ("iip3_range_mv", "Least model IIP3, vcont 0 to vdd (mV)", "{:.0f}"),
+    ("range_vcont_v", "vcont of the least model IIP3 (V)", "{:.2f}"),
+]
 HEADINGS = {"tt": "tt (1.8 V, 27 C)", "ss": "ss (1.62 V, -40 C)", "ff": "ff (1.98 V, 85 C)"}
 
 
 def printed(path):
     """The last value printed under each name in a run's log."""
     if not path.exists():
-        raise SystemExit(f"{path} is missing: run make plots")
+        raise SystemExit(f"{path} is missing: run the bench that writes it")
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+\d.eE]+)\s*$", path.read_text())}
 
 
@@ -218,8 +234,8 @@ def replace_between(path, text, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=("results", "headroom", "datasheet", "noise", "offset"))
-    parser.add_argument("source", help="a run's table.md or values.csv, the headroom log, or the make plots folder")
+    parser.add_argument("kind", choices=("results", "headroom", "datasheet", "noise", "offset", "model"))
+    parser.add_argument("source", help="a run's table.md or values.csv, the headroom log, the make plots folder, or a run's spec/model folder")
     parser.add_argument("--into", help="write the table into this document between its begin and end lines")
     args = parser.parse_args(argv)
     tables = {
@@ -228,6 +244,7 @@ def main(argv=None):
         "datasheet": lambda: datasheet(args.source),
         "noise": lambda: by_corner(args.source, "noise_{corner}.log", NOISE),
         "offset": lambda: by_corner(args.source, "wake_{corner}.post", OFFSET),
+        "model": lambda: by_corner(args.source, "{corner}/command.log", MODEL),
     }
     table = tables[args.kind]()
     if args.into:

@@ -7,6 +7,8 @@ from the vcont pin, an AC-coupled nMOS cascode pair supplies it, and a
 squaring pair injects the input's second-order product into the tail gate
 through a MIM capacitor divider to cancel third-order intermodulation. The
 macro powers down between bursts and is woken by a SystemVerilog sequencer.
+A Verilog-A model, tabulated per corner from the transistors, stands in for
+the macro in system simulation. The datasheet is `doc/datasheet.rst`.
 
 ```
              vcont ───────────────┐
@@ -71,10 +73,14 @@ core extracted (6.41 dB). The core's schematic carries no wire estimates
 since its layout exists, and the tail node's 188 fF of wiring moves the
 cancellation by 0.5 dB. This stands in the pending list.
 
+The model rows come from the model bench, which builds the model's table
+from transistor runs at each corner and then simulates the model. The
+sequencer rows come from its Icarus testbench and reset test (seq bench)
+and from the stock OpenROAD flow on sky130hd at the slow and fast Liberty
+corners (flow bench).
+
 The sign-off verdict of this state is `SIGNOFF OPEN`: every row that is
-missed or not built stands in `signoff/pending` with its figure or reason.
-The model, the sequencer's bench, reset test and flow, and the datasheet are
-not built yet.
+missed stands in `signoff/pending` with its figure or reason.
 
 The drawn core passes `signoff run signoff/vga_core.toml` with DRC clean in
 KLayout's deck and Magic's full rules, an LVS match, and its own gain row
@@ -89,7 +95,9 @@ design machines and is not part of this repository. Its last line decides:
 only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
 failure stands on the pending list in `signoff/pending`. ngspice 45 with
 d_cosim and Icarus, xschem, Icarus Verilog, Magic, Netgen, KLayout and the
-sky130A PDK under `$PDK_ROOT` must be on the machine. The Python packages of
+sky130A PDK under `$PDK_ROOT` must be on the machine, with OpenVAF for the
+model, and Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` for
+the sequencer's flow. The Python packages of
 `requirements.txt` (numpy, scipy, pytest, matplotlib, docutils) are
 installed into a virtual environment under `build/` by the first command
 that needs them.
@@ -124,6 +132,9 @@ Design-time runs that CI does not make are listed below.
 | `make linearity` | shunt symmetry, IM3 against tone level with and without Cinj at the three corners (about 15 minutes) | `doc/linearity.rst`, `doc/linearity.png` |
 | `make crossings` | block benches, wake-up and ac at the corner crossings | `doc/crossings.rst` |
 | `make layout-png` | the layout plot from the GDS | `doc/vga_core_layout.png` |
+| `make model` | the model bench at tt, ss and ff, writing each corner's table | `model/vga_tt.spice`, `model/vga_ss.spice`, `model/vga_ff.spice` |
+| `make plots` | curves, noise and wake benches at the three corners, then the datasheet's plots and tables (needs `make linearity` first) | `doc/*.png`, `doc/datasheet.rst` |
+| `make seq`, `make flow` | the sequencer's testbench and reset test, and its OpenROAD flow | |
 
 ## 3 Repository
 
@@ -134,9 +145,11 @@ The folders hold the following.
 | `xschem/`   | the seven leaves, kept by hand                                               |
 | `spice/`    | `vga.spice`, the level above (`vga_amp` with the CMFB loop open, `vga`)      |
 | `layout/`   | `vga_core.tcl`, the Magic script of the drawn core                           |
+| `model/`    | `vga.va`, the Verilog-A model, and its generated tables for each corner      |
+| `flow/`     | the sequencer's OpenROAD flow configuration, SDC and report scripts          |
 | `rtl/`      | `vga_seq.sv`, the wake-up sequencer, and its d_cosim wrapper                 |
 | `benches/`  | ngspice decks of the whole amplifier and of the core, block benches in `blocks/` |
-| `echela/`   | measurement code: raw reader, two-tone intercept, settling, wake, start-up, linearity |
-| `tests/`    | pytest tests of the measurement code and documents, inputs in `cases/`, planted faults in `faults/` |
+| `echela/`   | measurement code: raw reader, two-tone intercept and IM3 parts, settling, wake, start-up, linearity, the model bench, the sequencer and flow benches |
+| `tests/`    | pytest tests of the measurement code and documents, the sequencer's testbenches in `seq/`, inputs in `cases/`, planted faults in `faults/` |
 | `signoff/`  | sign-off configurations, the locked limits and the pending list              |
-| `doc/`      | design review, design failures, run records and plots                        |
+| `doc/`      | datasheet, design review, design failures, run records and plots             |
