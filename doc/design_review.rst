@@ -86,7 +86,7 @@ or test that covers it, and its status in this cut.
      - moderate
      - Strap that is its net's sole connection, two-tone cubic for the model, negative margin printed for a loop of the wrong sign.
      - faults check
-     - built: swapped OTA inputs print -180 degrees and fail cmfb_pm; the cas_p trunk left out of the layout script fails LVS; ready raised one count early fails seq_bench; MODEL_FAULT_STATUS
+     - built: swapped OTA inputs print -180 degrees and fail cmfb_pm; the cas_p trunk left out of the layout script fails LVS; ready raised one count early fails seq_bench; RREP drawn ten times long takes the output common mode to 0.45 V at ss and the model's IIP3 at 12 dB there under 250 mV (vocm_resistor, judged by model_iip3_own)
    * - R10
      - Switching off on the raw en lets several flops resolve one edge differently, and a re-enable then gets a short fast phase.
      - moderate
@@ -110,7 +110,7 @@ or test that covers it, and its status in this cut.
      - serious
      - The model takes its cubic from two-tone IM3 at 100 and 110 MHz at each table point, with the in-phase and quadrature parts tabulated apart because the injection nulls the in-phase part near 12 dB.
      - model_iip3, model_iip3_own
-     - MODEL_I2_STATUS
+     - built: the model's IIP3 at 12 dB is within 0.01, 0.07 and 0.12 dB of the transistors at tt, ss and ff, and within 0.17 dB at the midway check (model bench, make model)
 
 3 Review of the first cut
 =========================

@@ -108,9 +108,9 @@ def place(sweep, supply, points=POINTS):
     def at(target):
         return float(np.interp(target, gain[::-1], vcont[::-1]))
 
+    if not bottom + CLEARANCE_DB < iip3.TARGET_DB < top - CLEARANCE_DB:
+        raise BenchError(f"the gain span {bottom:.2f} to {top:.2f} dB does not straddle {iip3.TARGET_DB:g} dB")
     targets = [t for t in FINE_DB if bottom + CLEARANCE_DB < t < top - CLEARANCE_DB]
-    if len(targets) < len(FINE_DB) - 1:
-        raise BenchError(f"the gain span {bottom:.2f} to {top:.2f} dB leaves too few points near 12 dB")
     knee = top - KNEE_BELOW_TOP_DB
     if knee > FINE_DB[0] + 2 * CLEARANCE_DB:
         targets.append(knee)

@@ -68,9 +68,19 @@ def test_rising_gain_raises():
         model.place(rising, 1.8)
 
 
-def test_narrow_span_raises():
-    with pytest.raises(BenchError, match="too few"):
-        model.place(sweep(top=12.5, bottom=11.0), 1.8)
+@pytest.mark.parametrize("top, bottom", [(11.9, -10.0), (18.0, 12.1)])
+def test_span_without_12_db_raises(top, bottom):
+    with pytest.raises(BenchError, match="straddle"):
+        model.place(sweep(top=top, bottom=bottom), 1.8)
+
+
+def test_low_top_still_places_twelve_points():
+    points = model.place(sweep(top=12.8, bottom=-14.0), 1.8)
+    gains = gain_curve(np.array(points), top=12.8, bottom=-14.0)
+    assert len(points) == model.POINTS
+    pairs = [(a, b) for a, b in zip(gains, gains[1:]) if b > 8.5]
+    assert any(a > 12.0 > b for a, b in pairs)
+    assert max(a - b for a, b in pairs) <= 1.0
 
 
 # ---- table --------------------------------------------------------------------
