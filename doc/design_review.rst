@@ -68,7 +68,7 @@ or test that covers it, and its status in this cut.
      - serious
      - Table points at most 25 mV apart near 12 dB, ln g interpolated, signed a3.
      - model_iip3
-     - not built yet (model)
+     - built: the points are placed by gain, 0.93 dB apart at most near 12 dB (10 to 25 mV of vcont), with ln g interpolated; the cubic is no longer signed (C10)
    * - R7
      - HD3 sees the injection only at 2f while two-tone IM3 takes two thirds of it at the difference tone, so a path that is not flat misleads the model.
      - serious
@@ -186,13 +186,13 @@ The first cut was run again, its waveforms were read, and its tone level was swe
      - serious
      - In-phase and quadrature parts of IM3 tabulated and interpolated apart.
      - model_iip3
-     - not built yet (model)
+     - built: at tt the in-phase part changes sign between the points at 12.5 and 11.6 dB, and the model is within 0.03 dB of the transistors at 12 dB (model bench)
    * - C11
      - The model's table points take 17 minutes of two-tone runs at ss in series.
      - moderate
      - Table points as parallel single-threaded runs.
      - CI time
-     - not built yet (model)
+     - built: four single-threaded ngspice processes, each in its own folder, about 4 minutes of wall time for a corner
    * - C12
      - The differential offset at ready depended on the tone's phase (-188 mV at the bench's phase, +4 mV at a zero crossing).
      - moderate

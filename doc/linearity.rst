@@ -86,8 +86,9 @@ factor of ten, and the split shunt is used in vga_att.
 per tone at the 12 dB vcont found with 40 mV tones, with and without Cinj,
 at tt, ss and ff on the schematic netlists. The points run as parallel
 single-threaded ngspice processes, two at a time. It takes about 15 minutes
-and is not part of CI. The first cut's table was made with the two-tone step at 25 ps, the
-second with the bench's 50 ps, which gave the same IIP3 within 0.01 dB at tt.
+and is not part of CI. The first cut's table was made with the two-tone step at 25 ps and the
+second at 50 ps. The bench now steps at 100 ps, which gave the same IIP3 as
+50 ps within 0.02 dB at tt, ss and ff.
 
 The first cut (single 300/0.15 shunt, four Cinj units, no divider) gave the
 IIP3 below in mV per tone, with the slope of IM3 in dB per dB of tone level

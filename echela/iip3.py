@@ -26,8 +26,9 @@ TONE_PEAK = 0.040
 # Three of the longest bias time constant, Rb (Cc + gate) at ss, about 0.5 us.
 SETTLE = 1.6e-6
 PERIODS = 4
-# 50 ps gave the same IIP3 as 25 ps within 0.01 dB at tt, in 70 % of the time.
-STEP = 50e-12
+# 100 ps gave the same IIP3 as 50 ps within 0.02 dB at tt, ss and ff, in
+# half the time, and 50 ps the same as 25 ps within 0.01 dB at tt.
+STEP = 100e-12
 SEARCH_STEPS = 16
 
 
@@ -35,9 +36,9 @@ class BenchError(RuntimeError):
     """A simulation that did not give what the measurement needs."""
 
 
-def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PEAK, before_tran=(), save=("dout", "din"), step=STEP):
+def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PEAK, before_tran=(), save=("dout", "din"), step=STEP, settle=SETTLE):
     """One ngspice deck: search vcont (or take it as given), then the two-tone run."""
-    stop = SETTLE + PERIODS / abs(TONES[1] - TONES[0])
+    stop = settle + PERIODS / abs(TONES[1] - TONES[0])
     half = tone / 2
     lines = [
         "Echela VGA two-tone IIP3 at 12 dB",

@@ -42,9 +42,10 @@ FINE_SWEEP_V = 0.025
 REFINE_DB = 0.5
 MIDWAY = (13.35, 12.45)
 
-# The table points run the two-tone deck at 100 ps, which gave the same IIP3
-# as the row's 50 ps within 0.02 dB at tt and half the CPU time.
-TABLE_STEP = 100e-12
+# The table points open their two-tone window at 1.0 us, which moved the
+# IIP3 by at most 0.04 dB against the row's 1.6 us at ss and ff.
+TABLE_STEP = iip3.STEP
+TABLE_SETTLE = 1.0e-6
 MODEL_SETTLE = 100e-9
 RANGE_STEP_V = 0.05
 
@@ -189,7 +190,7 @@ def gain_sweep(header, netlist, folder, supply, pool):
     # two coarse points put a table point 0.2 dB off its target at ff.
     fine = []
     for (v0, g0), (v1, g1) in zip(order, order[1:]):
-        if abs(g1 - g0) > REFINE_DB:
+        if abs(g1 - g0) > REFINE_DB and g0 > min(COARSE_DB) - 1.0:
             fine += list(np.round(np.arange(v0 + FINE_SWEEP_V, v1 - 1e-9, FINE_SWEEP_V), 6))
     if fine:
         found.update(chunked(fine, "sweep_fine_"))
@@ -213,7 +214,7 @@ def table_point(header, netlist, folder, vcont):
     """Gain, pole, common mode and IM3 parts of the transistors at one vcont."""
     folder.mkdir(exist_ok=True)
     text = iip3.deck(header, netlist, f"{vcont:.9g}", False, "tone.raw", tone=iip3.TONE_PEAK,
-                     before_tran=point_lines(), save=("dout", "din", "outp", "outn"), step=TABLE_STEP)
+                     before_tran=point_lines(), save=("dout", "din", "outp", "outn"), step=TABLE_STEP, settle=TABLE_SETTLE)
     return read_point(folder, vcont, run(folder, "point", text))
 
 
@@ -234,8 +235,8 @@ def read_point(folder, vcont, output):
 
     tone = read_raw(folder / "tone.raw")[-1]
     arguments = (tone["time"], tone["v(din)"], tone["v(dout)"], *iip3.TONES)
-    intermod = im3_parts(*arguments, start=iip3.SETTLE, periods=iip3.PERIODS)
-    result = two_tone(*arguments, start=iip3.SETTLE, periods=iip3.PERIODS)
+    intermod = im3_parts(*arguments, start=TABLE_SETTLE, periods=iip3.PERIODS)
+    result = two_tone(*arguments, start=TABLE_SETTLE, periods=iip3.PERIODS)
     lower, upper = coefficients(intermod, tau)
     return Point(vcont, gain, tau, common, lower, upper, result.iip3)
 
