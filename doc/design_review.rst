@@ -144,7 +144,7 @@ The first cut was run again, its waveforms were read, and its tone level was swe
      - serious
      - Shunt split into two 600/0.15 halves with the MSM 80/0.5 sink on vbn (v|v| ratio 0.16 /V); injection through Cinj1 and Cinj2 against the Cdiv divider; own row cancel_never_hurts.
      - symmetry bench; ``make linearity`` (the linearity record); iip3 rows
-     - partly fixed: the chain is cubic at every corner (IM3 slope 2.9 to 3.1 dB/dB) and cancel_never_hurts holds at 40 mV (6.41, 0.21 and 1.08 dB, extracted); the injection does not track the corners, and the schematic alone gives 5.85 dB at tt
+     - partly fixed: the chain is cubic at every corner (IM3 slope 2.9 to 3.1 dB/dB) and cancel_never_hurts holds at 40 mV (6.42, 0.22 and 1.08 dB, extracted); the injection does not track the corners, and the schematic alone gives 5.85 dB at tt
    * - C4
      - vcn and vbp in vga_bias have a zero-current state. With the start-up device removed the gain is -97 to -105 dB and the supply draws 5.5 to 18.6 mA.
      - serious

@@ -41,6 +41,7 @@ SHORT = {
     "The model's own IIP3 at 12 dB gain, on its table from this corner": "Model IIP3 at 12 dB",
 }
 STATUS = {
+    "met": "met",
     "met on the schematic": "met",
     "missed on the schematic": "missed, pending",
     "missed on the schematic (stretch)": "missed (stretch, gates nothing)",
