@@ -36,6 +36,26 @@ class BenchError(RuntimeError):
     """A simulation that did not give what the measurement needs."""
 
 
+def bisection(supply, steps):
+    """Control lines that bisect vcont on the 10 MHz gain, leaving the bracket in low and high."""
+    return [
+        "set low = 0",
+        f"set high = {supply:g}",
+        f"repeat {steps}",
+        "  let middle = ($low + $high) / 2",
+        '  set mid = "$&middle"',
+        "  alter vvc dc = $mid",
+        "  ac lin 1 10e6 10e6",
+        "  let gain = vdb(dout) - vdb(din)",
+        f"  if gain > {TARGET_DB}",
+        "    set low = $mid",
+        "  else",
+        "    set high = $mid",
+        "  end",
+        "end",
+    ]
+
+
 def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PEAK, before_tran=(), save=("dout", "din"), step=STEP, settle=SETTLE):
     """One ngspice deck: search vcont (or take it as given), then the two-tone run."""
     stop = settle + PERIODS / abs(TONES[1] - TONES[0])
@@ -62,21 +82,8 @@ def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PE
     if search:
         # Bisection on vcont. The source is altered, never re-parsed, so a
         # mismatch sample keeps its draw through the search and the two-tone run.
+        lines += bisection(supply, SEARCH_STEPS)
         lines += [
-            "set low = 0",
-            f"set high = {supply:g}",
-            f"repeat {SEARCH_STEPS}",
-            "  let middle = ($low + $high) / 2",
-            '  set mid = "$&middle"',
-            "  alter vvc dc = $mid",
-            "  ac lin 1 10e6 10e6",
-            "  let gain = vdb(dout) - vdb(din)",
-            f"  if gain > {TARGET_DB}",
-            "    set low = $mid",
-            "  else",
-            "    set high = $mid",
-            "  end",
-            "end",
             "alter vvc dc = 0",
             "ac lin 1 10e6 10e6",
             "let gain = vdb(dout) - vdb(din)",

@@ -313,16 +313,10 @@ def model_measure(path):
 
 def model_search(table, corner, folder, supply):
     """The model's own 12 dB vcont by bisection, then its two-tone IIP3 there."""
-    control = ["set low = 0", f"set high = {supply:g}",
-               f"repeat {iip3.SEARCH_STEPS + 8}",
-               "  let middle = ($low + $high) / 2", '  set mid = "$&middle"',
-               "  alter vvc dc = $mid", "  ac lin 1 10e6 10e6",
-               "  let gain = vdb(dout) - vdb(din)",
-               f"  if gain > {iip3.TARGET_DB}", "    set low = $mid", "  else", "    set high = $mid", "  end",
-               "end",
-               "let middle = ($low + $high) / 2", 'set mid = "$&middle"', "alter vvc dc = $mid",
-               "ac lin 1 10e6 10e6", "let gain = vdb(dout) - vdb(din)",
-               'echo "model_vcont = $mid"', 'echo "model_gain = $&gain"']
+    control = iip3.bisection(supply, iip3.SEARCH_STEPS + 8)
+    control += ["let middle = ($low + $high) / 2", 'set mid = "$&middle"', "alter vvc dc = $mid",
+                "ac lin 1 10e6 10e6", "let gain = vdb(dout) - vdb(din)",
+                'echo "model_vcont = $mid"', 'echo "model_gain = $&gain"']
     control += model_tone_lines("model_12db.raw")
     text = model_deck(table, corner, "Echela VGA model at 12 dB", control, supply)
     output = run(folder, "model_12db", text)
@@ -348,9 +342,7 @@ def db(ratio):
 
 # ---- bench ------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", type=Path, help="also copy the table to this file")
-    args = parser.parse_args(argv)
+    argparse.ArgumentParser(description=__doc__).parse_args(argv)
     header, netlist, folder, supply = environment()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     if not OSDI.is_file():
@@ -359,7 +351,6 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         sweep = gain_sweep(header, netlist, folder, supply, pool)
         chosen = place(sweep, supply)
-        gains = dict(sweep)
 
         # the transistors at 12 dB, exactly as the iip3 row runs them
         reference_folder = folder / "transistor_12db"
@@ -376,14 +367,14 @@ def main(argv=None):
         upper_mid, lower_mid = (min(points, key=lambda p: abs(db(abs(p.gain)) - target)) for target in MIDWAY)
         midway_vcont = 0.5 * (upper_mid.vcont + lower_mid.vcont)
         midway = pool.submit(table_point, header, netlist, folder / "midway", midway_vcont)
+        if not near or max(near) > 1.0:
+            raise BenchError(f"the points near 12 dB are up to {max(near, default=float('nan')):.2f} dB apart, over 1 dB")
 
         reference_vcont, reference_gain, reference_result = reference.result()
         midway_point = midway.result()
 
     table = folder / f"vga_{corner}.spice"
     table.write_text(table_text(corner, points))
-    if args.table:
-        args.table.write_text(table.read_text())
 
     model_vcont, model_result = model_search(table, corner, folder, supply)
     mid_model = model_fixed(table, corner, folder, "model_midway", [midway_vcont], supply)[0]
@@ -401,7 +392,7 @@ def main(argv=None):
         "midway_err_db": abs(db(mid_model.iip3 / midway_point.iip3)),
         "midway_gain_db": db(abs(midway_point.gain)),
         "table_points": len(points),
-        "table_fine_step_db": max(near) if near else float("nan"),
+        "table_fine_step_db": max(near),
         "range_vcont_v": span[int(np.argmin([r.iip3 for r in ranged]))],
     }
     for point in points:
