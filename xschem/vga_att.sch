@@ -10,6 +10,7 @@ vga_att.sch   follower attenuator with split triode shunt
 T {Followers and sinks} -200 -740 0 0 0.35 0.35 {}
 T {Shunt, two halves with a DC sink} 320 -740 0 0 0.35 0.35 {}
 T {Wire loads} 920 -740 0 0 0.35 0.35 {}
+T {Shunt gate decoupling} 1300 -740 0 0 0.35 0.35 {}
 N -300 -560 -20 -560 {lab=inp}
 N 20 -620 20 -590 {lab=vdd}
 N 20 -530 20 -450 {lab=a_p}
@@ -90,3 +91,12 @@ C {devices/capa.sym} 1200 -560 0 0 {name=Cwmid m=1 value=20f}
 C {devices/lab_pin.sym} 1200 -590 0 1 {name=l24 lab=mid}
 C {devices/lab_pin.sym} 1200 -530 0 1 {name=l25 lab=vss}
 T {wire estimates} 1000 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 -560 0 0 {name=MCD L=4 W=3000 nf=60 mult=1 ad=435 as=449.5 pd=3017.4 ps=3117.98 nrd=9.67e-05 nrs=9.67e-05 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -560 0 0 {name=l40 lab=vcont}
+C {devices/lab_pin.sym} 1400 -590 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 1400 -560 0 1 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 1400 -530 0 1 {name=l43 lab=vss}
+T {about 100 pF in inversion at the 12 dB point. Holds the shunt gates
+at the difference tone, which mid otherwise couples onto them through
+their capacitance against the DAC's resistance, turning the IM3's phase.
+With 1 kohm outside, the control still has about 1.5 MHz of bandwidth} 1440 -640 0 0 0.2 0.2 {}

@@ -130,11 +130,12 @@ N 860 130 920 130 {lab=vtail_dc}
 N 920 130 1000 130 {lab=vtail_dc}
 N 920 230 920 290 {lab=td_s}
 C {devices/lab_pin.sym} 1000 130 2 0 {name=l34 sig_type=std_logic lab=vtail_dc}
-C {sky130_fd_pr/pfet_01v8.sym} 900 60 0 0 {name=MPTD L=0.5 W=50 nf=10 mult=1 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 60 0 0 {name=l35 sig_type=std_logic lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 900 60 0 0 {name=MPTD L=0.5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 60 0 0 {name=l35 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 60 2 0 {name=l37 sig_type=std_logic lab=vdd}
-T {50 uA, 1/40 of the tail} 940 40 0 0 0.2 0.2 {}
+T {50 uA at tt, 1/40 of the tail, from the
+constant-gm reference rather than vbp} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MNTDC L=0.5 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 920 200 2 0 {name=l39 sig_type=std_logic lab=vss}
@@ -558,3 +559,61 @@ C {devices/lab_wire.sym} 800 1600 0 0 {name=l209 sig_type=std_logic lab=fast_on}
 C {devices/lab_wire.sym} 1020 1600 0 0 {name=l210 sig_type=std_logic lab=dly}
 C {devices/lab_wire.sym} 1160 1600 0 0 {name=l211 sig_type=std_logic lab=dly_b}
 C {devices/lab_wire.sym} 1520 1610 3 0 {name=l212 sig_type=std_logic lab=nor_x}
+T {Constant-gm reference for the tail} 2600 -120 0 0 0.35 0.35 {}
+T {The tail current falls as 1 / (mu Cox R^2), so the pair's gm times RL, and with it
+the maximum gain, holds at the cold corner instead of rising 2.3 dB there.
+The attenuator then works at one point at 12 dB and the chain's cubic follows
+the injection. About 0.6 times the tt current at ss and 1.5 times at ff} 2600 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 60 0 0 {name=MPBMB L=0.5 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 30 0 1 {name=l300 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2720 60 0 1 {name=l301 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2720 90 0 1 {name=l302 sig_type=std_logic lab=vbt}
+C {devices/lab_pin.sym} 2680 60 0 0 {name=l303 sig_type=std_logic lab=vbt}
+T {as MPBP, so vbt sits near vbp at tt} 2740 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 60 0 0 {name=MPBMA L=0.5 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 30 0 1 {name=l304 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2920 60 0 1 {name=l305 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2920 90 0 1 {name=l306 sig_type=std_logic lab=bm_a}
+C {devices/lab_pin.sym} 2880 60 0 0 {name=l307 sig_type=std_logic lab=vbt}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=MNBMB L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 170 0 1 {name=l308 sig_type=std_logic lab=vbt}
+C {devices/lab_pin.sym} 2720 200 0 1 {name=l309 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2720 230 0 1 {name=l310 sig_type=std_logic lab=bm_s}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=l311 sig_type=std_logic lab=bm_a}
+T {four times MNBMA; long and narrow, so both stay
+in strong inversion, where the 1 / mu law holds} 2460 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=MNBMA L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 170 0 1 {name=l312 sig_type=std_logic lab=bm_a}
+C {devices/lab_pin.sym} 2920 200 0 1 {name=l313 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 230 0 1 {name=l314 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2880 200 0 0 {name=l315 sig_type=std_logic lab=bm_a}
+C {sky130_fd_pr/res_high_po.sym} 2720 320 0 0 {name=RBM W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2720 290 0 1 {name=l316 sig_type=std_logic lab=bm_s}
+C {devices/lab_pin.sym} 2720 350 0 1 {name=l317 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2700 320 0 0 {name=l318 sig_type=std_logic lab=vss}
+T {41 uA at tt; the same poly as RL,
+so the gain tracks it} 2740 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 60 0 0 {name=MPBMS L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 30 0 1 {name=l319 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3120 60 0 1 {name=l320 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3120 90 0 1 {name=l321 sig_type=std_logic lab=bm_a}
+C {devices/lab_pin.sym} 3080 60 0 0 {name=l322 sig_type=std_logic lab=vbp}
+T {about 1 uA from iref's mirror into MNBMA, which starts
+the loop out of its zero-current state once vbp runs} 3140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 200 0 0 {name=MPPUBT L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 170 0 1 {name=l323 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3120 200 0 1 {name=l324 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3120 230 0 1 {name=l325 sig_type=std_logic lab=vbt}
+C {devices/lab_pin.sym} 3080 200 0 0 {name=l326 sig_type=std_logic lab=pwr_en}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 340 0 0 {name=MNPDBM L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 310 0 1 {name=l327 sig_type=std_logic lab=bm_a}
+C {devices/lab_pin.sym} 3120 340 0 1 {name=l328 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 370 0 1 {name=l329 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3080 340 0 0 {name=l330 sig_type=std_logic lab=pwr_off}
+T {power-down: vbt to vdd, bm_a to vss} 3140 260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 2040 0 0 {name=CWBT m=1 value=20f}
+C {devices/lab_pin.sym} 800 2010 2 0 {name=l331 sig_type=std_logic lab=vbt}
+C {devices/lab_pin.sym} 800 2070 2 0 {name=l332 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 920 2040 0 0 {name=CWBM m=1 value=20f}
+C {devices/lab_pin.sym} 920 2010 2 0 {name=l333 sig_type=std_logic lab=bm_a}
+C {devices/lab_pin.sym} 920 2070 2 0 {name=l334 sig_type=std_logic lab=vss}

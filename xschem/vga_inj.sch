@@ -26,12 +26,10 @@ T {low, so the sq pole stays well
 above the 220 MHz products} -280 -10 0 0 0.25 0.25 {}
 T {Coupling and divider
 --------------------} -160 -320 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -130 -100 1 0 {name=Cinj1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -130 -180 1 0 {name=Cinj2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-N -160 -100 -160 -180 {lab=sq}
-N -100 -100 -100 -180 {lab=vtail}
-T {bottom plates on sq; against Cdiv they set the share
-of sq that reaches M3, tuned to the chain's cubic at tt} -250 -270 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -130 -100 1 0 {name=Cinj1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+T {bottom plate on sq; against Cdiv it sets the share of sq
+that reaches M3, tuned to the chain's cubic at tt once the
+gate drive and the tail reference were fixed} -250 -270 0 0 0.25 0.25 {}
 N -100 -100 -40 -100 {lab=vtail}
 N -40 -100 20 -100 {lab=vtail}
 N 20 -100 80 -100 {lab=vtail}
