@@ -20,6 +20,10 @@ FINAL_PERIODS = 3
 KICK_DELAY = 5e-9
 KICK_WIDTH = 10e-9
 PHASE_LIMIT_DEG = 10.0
+INPUT_FLOOR = 1e-3
+OPENING_FRACTION = 0.5
+GAIN_FLOOR_DB = -20.0
+OUTPUT_FRACTION = 0.5
 
 
 def crossing(time, signal, level, rising=True, after=0.0):
@@ -62,10 +66,22 @@ def wake_figures(path):
     if end - ready_edge < (FINAL_PERIODS + 1) * period:
         raise ValueError("the record ends too soon after ready to give final values")
 
+    # drive present from the opening to the end
+    tone_input = plot["v(inp)"] - plot["v(inn)"]
+    final_start = end - FINAL_PERIODS * period
+    _, drive_amplitudes, _ = tone_envelope(time, tone_input, TONE, final_start, end)
+    drive = float(np.mean(drive_amplitudes))
+    if drive < INPUT_FLOOR:
+        raise ValueError(f"the input tone is {drive * 1e3:.3g} mV at the end of the record, "
+                         f"below {INPUT_FLOOR * 1e3:.3g} mV")
+    _, opening_amplitude, _ = tone_envelope(time, tone_input, TONE, fast_open - period / 2, fast_open + period / 2)
+    if opening_amplitude[0] < OPENING_FRACTION * drive:
+        raise ValueError(f"the input tone is {opening_amplitude[0] * 1e3:.3g} mV when fast opens "
+                         f"against {drive * 1e3:.3g} mV at the end")
+
     # The Cc hold the input's value at the opening, so the bench puts the
     # tone's peak there to give the largest offset. A bench whose clock or
     # fast count has moved gives another offset and is refused.
-    tone_input = plot["v(inp)"] - plot["v(inn)"]
     phase = tone_phase_at(time, tone_input, fast_open)
     if phase > PHASE_LIMIT_DEG:
         raise ValueError(f"the input tone is {phase:.1f} degrees from its peak when fast opens")
@@ -73,9 +89,15 @@ def wake_figures(path):
     # final values
     difference = plot["v(outp)"] - plot["v(outn)"]
     common = (plot["v(outp)"] + plot["v(outn)"]) / 2
-    final_start = end - FINAL_PERIODS * period
     _, final_amplitudes, final_offsets = tone_envelope(time, difference, TONE, final_start, end)
     final_amplitude = float(np.mean(final_amplitudes))
+
+    # The gain floor lies below the lowest gain at any vcont, so an output
+    # tone under half of it is no signal and its fitted settling is noise.
+    output_floor = OUTPUT_FRACTION * drive * 10 ** (GAIN_FLOOR_DB / 20)
+    if final_amplitude < output_floor:
+        raise ValueError(f"the output tone is {final_amplitude * 1e3:.3g} mV, below {output_floor * 1e3:.3g} mV "
+                         f"for a {drive * 1e3:.3g} mV input at {GAIN_FLOOR_DB:.0f} dB")
     final_common = window_mean(time, common, final_start, FINAL_PERIODS * period)
 
     # gain from a sliding one-period fit

@@ -11,17 +11,19 @@ from rawwrite import write_raw
 EN, START, FAST_OPEN, READY = 110e-9, 170e-9, 330e-9, 570e-9
 TONE = 10e6
 FINAL_AMPLITUDE, FINAL_CM = 0.2, 1.0
+DRIVE = 0.02
 OFFSET, OFFSET_TAU = -0.23, 0.53e-6
 GATE, TAIL = 1.15, 0.8
 
 
 def record(tmp_path, gain_db=1.0, gain_tau=200e-9, cm_tau=30e-9, cm_kick=None,
-           ready=READY, phase_deg=0.0, name="wake.raw"):
+           ready=READY, phase_deg=0.0, final_amplitude=FINAL_AMPLITUDE, drive_from=0.0, name="wake.raw"):
     """A wake record with a gain error, a decaying offset and a common-mode settling.
 
     The gain is gain_db high at the opening and its error decays with
     gain_tau. The common mode settles exponentially from pwr_en, and
-    cm_kick adds (start, width, height) on top.
+    cm_kick adds (start, width, height) on top. The input tone starts at
+    drive_from.
     """
     time = np.arange(0, 3e-6, 0.1e-9)
     step = lambda edge: (time >= edge) * 1.8
@@ -29,7 +31,7 @@ def record(tmp_path, gain_db=1.0, gain_tau=200e-9, cm_tau=30e-9, cm_kick=None,
     after = np.where(opened, time - FAST_OPEN, 0.0)
 
     error_db = gain_db * np.exp(-after / gain_tau)
-    amplitude = np.where(opened, FINAL_AMPLITUDE * 10 ** (error_db / 20), FINAL_AMPLITUDE / 40)
+    amplitude = np.where(opened, final_amplitude * 10 ** (error_db / 20), final_amplitude / 40)
     offset = np.where(opened, OFFSET * np.exp(-after / OFFSET_TAU), 0.0)
     angle = 2 * np.pi * TONE * (time - FAST_OPEN) + np.radians(phase_deg)
     difference = offset + amplitude * np.cos(angle)
@@ -44,11 +46,13 @@ def record(tmp_path, gain_db=1.0, gain_tau=200e-9, cm_tau=30e-9, cm_kick=None,
         [(time >= FAST_OPEN) & (time < FAST_OPEN + 5e-9), (time >= FAST_OPEN + 5e-9) & (time < FAST_OPEN + 15e-9)],
         [early, late], 0.0)
 
+    drive = np.where(time >= drive_from, DRIVE * np.cos(angle), 0.0)
+
     path = tmp_path / name
     write_raw(path, {
         "time": time,
-        "v(inp)": 1.3 + 0.01 * np.cos(angle),
-        "v(inn)": 1.3 - 0.01 * np.cos(angle),
+        "v(inp)": 1.3 + drive / 2,
+        "v(inn)": 1.3 - drive / 2,
         "v(outp)": common + difference / 2,
         "v(outn)": common - difference / 2,
         "v(en)": step(EN),
@@ -144,6 +148,35 @@ def test_missing_ready_edge_raises(tmp_path):
 def test_tone_off_its_peak_at_the_opening_raises(tmp_path):
     with pytest.raises(ValueError, match="degrees from its peak"):
         wake_figures(record(tmp_path, phase_deg=30.0))
+
+
+@pytest.mark.parametrize("final_amplitude", [3e-9, FINAL_AMPLITUDE])
+def test_tone_starting_after_ready_is_refused(tmp_path, final_amplitude):
+    # the input is quiet through the wake whether or not the output is
+    path = record(tmp_path, drive_from=READY + 50e-9, final_amplitude=final_amplitude)
+    with pytest.raises(ValueError, match="when fast opens"):
+        wake_figures(path)
+
+
+def test_record_without_a_drive_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="input tone is .* at the end"):
+        wake_figures(record(tmp_path, drive_from=10e-6, final_amplitude=3e-9))
+
+
+def test_quiet_output_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="output tone"):
+        wake_figures(record(tmp_path, final_amplitude=3e-9))
+
+
+@pytest.mark.parametrize("scale, accepted", [(2.0, True), (0.5, False)])
+def test_output_floor_at_the_lowest_gain(tmp_path, scale, accepted):
+    # half the 20 mV drive at -20 dB is 1 mV
+    path = record(tmp_path, final_amplitude=1e-3 * scale)
+    if accepted:
+        assert wake_figures(path)["final_amp_mv"] == pytest.approx(scale, rel=0.005)
+    else:
+        with pytest.raises(ValueError, match="output tone"):
+            wake_figures(path)
 
 
 def test_truncated_raw_fails(tmp_path):
