@@ -8,8 +8,10 @@ import json
 import math
 import os
 import shutil
+import signal
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,7 +20,10 @@ DESIGN = "sky130hd/vga_seq/base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 CORES = 2
-TIMEOUT_S = 1800
+STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
+STEP_LIMIT_S = 240
+RETRIES = 1
+KILL_GRACE_S = 10
 
 ROUTE_COUNTS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 FINISH_COUNTS = ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap",
@@ -96,15 +101,66 @@ def figures(work):
     return result
 
 
-def run_flow(work):
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not (Path(flow_home) / "Makefile").exists():
-        raise FlowError("FLOW_HOME does not name the OpenROAD flow")
-    for tool in ("make", "yosys", "openroad"):
-        if shutil.which(tool) is None:
-            raise FlowError(f"{tool} is not on PATH")
+def stop_group(process):
+    """Ends a step's whole process group, politely first."""
+    try:
+        os.killpg(process.pid, signal.SIGTERM)
+        process.wait(timeout=KILL_GRACE_S)
+    except (ProcessLookupError, subprocess.TimeoutExpired):
+        pass
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    process.wait()
 
-    # KLayout, Yosys and the image step write into HOME and the temporary folders
+
+def run_step(command, work, environment, log, limit):
+    """Exit code of one step, or None if it ran over its limit and was ended."""
+    process = subprocess.Popen(command, cwd=work, env=environment, stdin=subprocess.DEVNULL, stdout=log,
+                               stderr=subprocess.STDOUT, start_new_session=True)
+    try:
+        returncode = process.wait(timeout=limit)
+    except subprocess.TimeoutExpired:
+        stop_group(process)
+        return None
+
+    # Anything a finished step left behind in its group goes too.
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    return returncode
+
+
+def run_steps(steps, work, environment, limit=STEP_LIMIT_S, retries=RETRIES):
+    """Runs (name, command, cleanup) steps in order and returns the retries spent.
+
+    A step over its limit is ended, cleaned and run again while retries
+    remain, and the next hang anywhere fails the run.
+    """
+    spent = 0
+    with open(work / "flow.log", "a") as log:
+        for name, command, cleanup in steps:
+            while True:
+                log.write(f"==== {name}\n")
+                log.flush()
+                returncode = run_step(command, work, environment, log, limit)
+                if returncode is not None:
+                    break
+                if spent >= retries:
+                    raise FlowError(f"step {name} ran over {limit:g} s and was ended, after {spent} retries")
+                spent += 1
+                print(f"flow: step {name} ran over {limit:g} s and was ended; retry {spent} of {retries}",
+                      file=sys.stderr)
+                if cleanup and run_step(cleanup, work, environment, log, limit) != 0:
+                    raise FlowError(f"the cleanup of step {name} failed, see {work / 'flow.log'}")
+            if returncode != 0:
+                raise FlowError(f"step {name} exited {returncode}, see {work / 'flow.log'}")
+    return spent
+
+
+def flow_environment(work, temporary):
     environment = dict(os.environ)
 
     # The flow's own scripts need PyYAML, which the project's environment lacks,
@@ -115,21 +171,38 @@ def run_flow(work):
             entry for entry in environment.get("PATH", "").split(os.pathsep)
             if os.path.realpath(entry) != own_bin)
         environment.pop("VIRTUAL_ENV", None)
-    for name, folder in (("HOME", "home"), ("XDG_RUNTIME_DIR", "runtime"), ("TMPDIR", "tmp")):
+
+    # KLayout, Yosys and the image step write into HOME and the runtime folder
+    for name, folder in (("HOME", "home"), ("XDG_RUNTIME_DIR", "runtime")):
         path = work / folder
         path.mkdir(mode=0o700, parents=True, exist_ok=True)
         environment[name] = str(path)
 
-    command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish"]
-    with open(work / "flow.log", "w") as log:
-        try:
-            done = subprocess.run(command, cwd=work, env=environment, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired as error:
-            raise FlowError(f"the flow ran over {TIMEOUT_S} s") from error
-    if done.returncode != 0:
-        raise FlowError(f"the flow exited {done.returncode}, see {work / 'flow.log'}")
+    # Yosys's ABC pass hangs where TERM is unset and TMPDIR is long (45
+    # characters is enough), so both are set here whatever the caller passes.
+    environment["TMPDIR"] = str(temporary)
+    environment["TERM"] = "xterm"
+    return environment
+
+
+def run_flow(work):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not (Path(flow_home) / "Makefile").exists():
+        raise FlowError("FLOW_HOME does not name the OpenROAD flow")
+    for tool in ("make", "yosys", "openroad"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not on PATH")
+
+    make = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+            f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
+    steps = [(step, make + [step], make + [f"clean_{step}"]) for step in STEPS]
+    (work / "flow.log").unlink(missing_ok=True)
+
+    temporary = tempfile.mkdtemp(prefix="flow-", dir="/tmp")
+    try:
+        return run_steps(steps, work, flow_environment(work, temporary), STEP_LIMIT_S)
+    finally:
+        shutil.rmtree(temporary, ignore_errors=True)
 
 
 def main(argv=None):
@@ -142,8 +215,10 @@ def main(argv=None):
         else:
             work = (Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "flow").resolve()
             work.mkdir(parents=True, exist_ok=True)
-            run_flow(work)
+            retries = run_flow(work)
         result = figures(work)
+        if not args.read:
+            result["retries"] = retries
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

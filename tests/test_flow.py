@@ -2,10 +2,16 @@
 # tests/test_flow.py : flow report reading on written reports
 # ---------------------------------------------------------------------------
 import json
+import os
+import sys
+import tempfile
+import time
+from pathlib import Path
 
 import pytest
 
-from echela.flow import DESIGN, FlowError, figures, main
+from echela import flow
+from echela.flow import DESIGN, FlowError, figures, main, run_steps
 
 SLACK = """\
 slow setup 14.588564
@@ -86,3 +92,171 @@ def test_command_exits_nonzero_on_a_bad_report(tmp_path, capsys):
     folder = work_folder(tmp_path, slack="")
     assert main(["--read", str(folder)]) == 1
     assert "lacks" in capsys.readouterr().err
+
+
+# ---- steps under a time limit ----------------------------------------------
+
+STAND_IN = """\
+import os, signal, subprocess, sys, time
+from pathlib import Path
+
+step = sys.argv[1]
+record = Path("steps.txt")
+runs = record.read_text().split().count(step) if record.exists() else 0
+with record.open("a") as out:
+    out.write(step + "\\n")
+Path("environment.txt").write_text(f"{os.environ.get('TMPDIR', '')}\\n{os.environ.get('TERM', '')}\\n")
+
+if runs < int(os.environ.get("HANGS_" + step.upper(), "0")):
+    if os.environ.get("STUBBORN"):
+        signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    child = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(120)"])
+    Path("child.pid").write_text(str(child.pid))
+    time.sleep(120)
+sys.exit(int(os.environ.get("EXIT_" + step.upper(), "0")))
+"""
+
+MAKEFILE = """\
+synth floorplan place cts route finish:
+\t{python} {stand_in} $@
+
+clean_%:
+\techo $@ >> cleaned.txt
+"""
+
+
+def stand_in(tmp_path):
+    script = tmp_path / "stand_in.py"
+    script.write_text(STAND_IN)
+    return [sys.executable, str(script)]
+
+
+def alive(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
+def steps(tmp_path, names):
+    command = stand_in(tmp_path)
+    return [(name, command + [name], ["sh", "-c", f"echo {name} >> cleaned.txt"]) for name in names]
+
+
+@pytest.fixture
+def quick(monkeypatch):
+    monkeypatch.setattr(flow, "KILL_GRACE_S", 0.5)
+
+
+def test_hung_step_is_ended_and_retried_once(tmp_path, monkeypatch, capsys, quick):
+    monkeypatch.setenv("HANGS_SECOND", "1")
+    started = time.monotonic()
+    spent = run_steps(steps(tmp_path, ["first", "second", "third"]), tmp_path, dict(os.environ), limit=1.0)
+    assert spent == 1
+    assert time.monotonic() - started < 20
+    assert (tmp_path / "steps.txt").read_text().split() == ["first", "second", "second", "third"]
+    assert (tmp_path / "cleaned.txt").read_text().split() == ["second"]
+    assert not alive(int((tmp_path / "child.pid").read_text()))
+    assert "step second ran over 1 s and was ended; retry 1 of 1" in capsys.readouterr().err
+
+
+def test_step_that_ignores_sigterm_is_killed(tmp_path, monkeypatch, quick):
+    monkeypatch.setenv("HANGS_FIRST", "1")
+    monkeypatch.setenv("STUBBORN", "1")
+    assert run_steps(steps(tmp_path, ["first"]), tmp_path, dict(os.environ), limit=1.0) == 1
+    assert not alive(int((tmp_path / "child.pid").read_text()))
+
+
+def test_second_hang_of_a_step_fails(tmp_path, monkeypatch, quick):
+    monkeypatch.setenv("HANGS_FIRST", "2")
+    with pytest.raises(FlowError, match="step first ran over 1 s and was ended, after 1 retries"):
+        run_steps(steps(tmp_path, ["first", "second"]), tmp_path, dict(os.environ), limit=1.0)
+    assert (tmp_path / "steps.txt").read_text().split() == ["first", "first"]
+    assert not alive(int((tmp_path / "child.pid").read_text()))
+
+
+def test_hangs_in_two_steps_fail(tmp_path, monkeypatch, quick):
+    monkeypatch.setenv("HANGS_FIRST", "1")
+    monkeypatch.setenv("HANGS_SECOND", "1")
+    with pytest.raises(FlowError, match="step second ran over"):
+        run_steps(steps(tmp_path, ["first", "second"]), tmp_path, dict(os.environ), limit=1.0)
+
+
+def test_failing_step_stops_the_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("EXIT_SECOND", "2")
+    with pytest.raises(FlowError, match="step second exited 2"):
+        run_steps(steps(tmp_path, ["first", "second", "third"]), tmp_path, dict(os.environ), limit=30)
+    assert (tmp_path / "steps.txt").read_text().split() == ["first", "second"]
+
+
+# ---- the bench on a stand-in flow ------------------------------------------
+
+@pytest.fixture
+def stand_in_flow(tmp_path, monkeypatch, quick):
+    """A flow folder whose Makefile runs the stand-in, and reports already in place."""
+    home = tmp_path / "orfs"
+    home.mkdir()
+    script = tmp_path / "stand_in.py"
+    script.write_text(STAND_IN)
+    (home / "Makefile").write_text(MAKEFILE.format(python=sys.executable, stand_in=script))
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for tool in ("yosys", "openroad"):
+        (tools / tool).write_text("#!/bin/sh\nexit 1\n")
+        (tools / tool).chmod(0o755)
+
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    # the caller's own TMPDIR is long and TERM unset, as in CI
+    caller_temporary = tmp_path / ("long" * 12)
+    caller_temporary.mkdir()
+    monkeypatch.setenv("TMPDIR", str(caller_temporary))
+    monkeypatch.setattr(tempfile, "tempdir", None)
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.setattr(flow, "STEP_LIMIT_S", 1.0)
+    work = tmp_path / "run" / "flow"
+    work.mkdir(parents=True)
+    return work_folder(work)
+
+
+def test_bench_prints_its_retries(stand_in_flow, monkeypatch, capsys):
+    monkeypatch.setenv("HANGS_CTS", "1")
+    assert main([]) == 0
+    out = capsys.readouterr().out
+    assert "retries = 1\n" in out
+    assert "violations = 0\n" in out
+    assert (stand_in_flow / "steps.txt").read_text().split() == [
+        "synth", "floorplan", "place", "cts", "cts", "route", "finish"]
+    assert (stand_in_flow / "cleaned.txt").read_text().split() == ["clean_cts"]
+
+
+def test_bench_without_a_hang_prints_no_retries(stand_in_flow, capsys):
+    assert main([]) == 0
+    assert "retries = 0\n" in capsys.readouterr().out
+
+
+def test_bench_gives_the_flow_a_short_temporary_folder_and_a_terminal(stand_in_flow):
+    assert main([]) == 0
+    temporary, terminal = (stand_in_flow / "environment.txt").read_text().split("\n")[:2]
+    assert Path(temporary).parent == Path("/tmp") and len(temporary) < 30
+    assert terminal
+    assert not Path(temporary).exists()
+
+
+def test_bench_fails_on_a_second_hang(stand_in_flow, monkeypatch, capsys):
+    monkeypatch.setenv("HANGS_SYNTH", "2")
+    assert main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "step synth ran over" in captured.err
+
+
+def test_bench_fails_on_an_unreadable_report_after_a_retry(stand_in_flow, monkeypatch, capsys):
+    monkeypatch.setenv("HANGS_ROUTE", "1")
+    (stand_in_flow / "reports" / DESIGN / "6_corner_slack.rpt").write_text("slow setup ERR\n")
+    assert main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no slack" in captured.err
