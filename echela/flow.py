@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # echela/flow.py : sequencer through the stock OpenROAD flow
 # ---------------------------------------------------------------------------
-"""Runs the sequencer through ORFS to its final reports and prints violations and slack as name = value."""
+"""Runs the sequencer through ORFS to its final reports and prints violations, slack and retries as name = value."""
 
 import argparse
 import json

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# tests/test_flow.py : flow report reading on written reports
+# tests/test_flow.py : flow reports and step limits on stand-ins
 # ---------------------------------------------------------------------------
 import json
 import os
