@@ -15,7 +15,7 @@ BENCHES    := tran ac iip3 supply wake cmfb startup
 # signoff's command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl layout osdi model layout-png test check typical seq flow blocks headroom linearity crossings plots clean
+.PHONY: all setup netlist rtl layout osdi model layout-png test check typical seq flow blocks headroom linearity budget crossings plots clean
 
 all: setup netlist rtl layout osdi
 
@@ -123,6 +123,16 @@ linearity: all
 	    cp build/signoff/vga.sim.linearity/spec/linearity/$$corner/linearity.json build/linearity/$$corner.json; \
 	done
 	$(PYTHON) doc/tools/linearity_plot.py build/linearity doc/linearity.png
+
+# IM3 budget at 12 dB: attenuator, core and injection apart, outside CI
+budget: all
+	@mkdir -p build/budget
+	@for corner in $(CORNERS); do \
+	    echo "==== budget ($$corner, schematic)"; \
+	    $(SIGNOFF) sim signoff/vga.toml budget --corner $$corner --schematic -j 2 || exit 1; \
+	    cp build/signoff/vga.sim.budget/spec/budget/$$corner/budget.json build/budget/$$corner.json; \
+	done
+	$(PYTHON) -m echela.budget --tables build/budget > build/budget/tables.rst
 
 # datasheet curves, outside CI
 # Each signoff sim empties its bench's run folder, so every raw file and log

@@ -451,7 +451,518 @@ Raising RL for gain margin at ff increased the quadrature part at tt, which
 no injection can cancel, and the cancellation at tt fell to 3.9 dB at best
 (RL L = 4.6 um). The gain margin at ff is therefore not taken from RL.
 
-6 Open Items
+6 IM3 Budget
+============
+
+The budget bench takes the chain's IM3 at the 12 dB point apart. At each
+corner it finds the 12 dB vcont with the iip3 bench's search (40 mV tones,
+Cinj in place) and then runs the iip3 bench's two-tone deck (100 and
+110 MHz, 100 ps step, window from 1.6 us) at that vcont with 40 and 10 mV
+per tone on five versions of the netlist:
+
+- the chain as is, probed at a_p, a_n, g_p, g_n, sq and vtail;
+- the chain without Cinj (every unit named Cinj removed from vga_inj);
+- the chain with every Cinj unit at half its area (W and L times 0.707);
+- the core alone, without Cinj, with vga_cc replaced by ideal sources that
+  drive g_p and g_n at the level and phase of the two tones of the chain's
+  g_p - g_n, about each gate's level at the chain's operating point;
+- the chain without Cinj, with 1 uF from the vcont node to ground (40 mV
+  only).
+
+The core alone keeps its real load, CMFB, bias and vga_inj, and the
+attenuator stays in place with nothing but its wiring on a_p and a_n. The
+bench fails when a probe, the g_p and g_n ports of vga_cc or a Cinj unit
+with W and L is missing, and when the ideal drive misses the chain's gate
+tones by over 1 %. ``make budget`` runs
+``signoff sim signoff/vga.toml budget --corner CORNER --schematic -j 2`` at
+tt, ss and ff, every leaf from its schematic, copies each corner's
+``budget.json`` to ``build/budget`` and writes the tables of this section
+into ``build/budget/tables.rst``. It took 3 min 54 s of wall time and 6.1
+CPU-minutes, two ngspice processes at a time, and is not part of CI. Every
+figure in this section is from that run, on the schematic.
+
+6.1 Operating Points
+--------------------
+
+The table gives the levels at the 12 dB vcont with 40 mV per tone, as the
+differential peak of one tone. The gate tones are the ideal drive of the
+core alone. At 10 mV they are 0.25 times these within 0.4 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcont (V)
+     - a_p - a_n tone (mV)
+     - g_p - g_n tone (mV)
+     - Gate DC (V)
+     - Output tone (mV)
+   * - tt
+     - 1.2710
+     - 15.67
+     - 11.82
+     - 1.0836
+     - 156.3
+   * - ss
+     - 1.2819
+     - 11.86
+     - 9.12
+     - 1.1598
+     - 155.9
+   * - ff
+     - 1.2475
+     - 24.17
+     - 17.85
+     - 1.0154
+     - 155.9
+
+6.2 IM3 Parts
+-------------
+
+Every IM3 part below is a peak amplitude in uV, split into the part in
+phase with the cube of the output tones (2 phi_low - phi_high for the
+lower sideband, 2 phi_high - phi_low for the upper) and the part in
+quadrature with it, as ``echela.spectrum.im3_parts`` gives them. A
+positive in-phase part is expansive and a negative one compressive. The
+attenuator is read on a_p - a_n with its own tones as the reference, and
+its row referred to the output is multiplied by the ratio of the output
+tone to the a_p - a_n tone of the same run. The core alone is read at the
+output with the gate tones as its input. The injection J is the complex
+difference of the output IM3 with and without Cinj. The first table is at
+40 mV per tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, part
+     - Lower, in phase
+     - Lower, quadrature
+     - Upper, in phase
+     - Upper, quadrature
+   * - tt, whole chain as is
+     - -13.40
+     - -26.12
+     - -15.53
+     - -43.63
+   * - tt, whole chain without Cinj
+     - -171.25
+     - -13.20
+     - -172.83
+     - -42.67
+   * - tt, attenuator at a_p - a_n
+     - 10.52
+     - -2.06
+     - 10.19
+     - -5.66
+   * - tt, attenuator referred to the output
+     - 104.92
+     - -20.51
+     - 101.65
+     - -56.44
+   * - tt, core alone, ideal gate drive
+     - -280.50
+     - 3.91
+     - -276.70
+     - 10.76
+   * - tt, injection J, with less without Cinj
+     - 157.85
+     - -12.92
+     - 157.30
+     - -0.96
+   * - tt, injection J, Cinj at half area
+     - 94.54
+     - -5.67
+     - 94.35
+     - 3.29
+   * - tt, without Cinj, vcont held at AC ground
+     - -93.12
+     - 7.64
+     - -91.11
+     - 13.33
+   * - tt, attenuator referred to the output, vcont held
+     - 185.54
+     - 0.16
+     - 186.54
+     - -1.23
+   * - ss, whole chain as is
+     - 80.64
+     - -37.12
+     - 73.39
+     - -129.97
+   * - ss, whole chain without Cinj
+     - -112.10
+     - -30.16
+     - -119.15
+     - -130.85
+   * - ss, attenuator at a_p - a_n
+     - 13.09
+     - -3.30
+     - 12.65
+     - -11.63
+   * - ss, attenuator referred to the output
+     - 172.12
+     - -43.45
+     - 166.28
+     - -152.91
+   * - ss, core alone, ideal gate drive
+     - -256.51
+     - 4.58
+     - -252.20
+     - 13.24
+   * - ss, injection J, with less without Cinj
+     - 192.74
+     - -6.96
+     - 192.54
+     - 0.87
+   * - ss, injection J, Cinj at half area
+     - 115.72
+     - -2.27
+     - 115.74
+     - 4.91
+   * - ss, without Cinj, vcont held at AC ground
+     - 119.10
+     - 7.93
+     - 119.59
+     - 10.49
+   * - ss, attenuator referred to the output, vcont held
+     - 409.36
+     - -6.11
+     - 413.40
+     - -11.79
+   * - ff, whole chain as is
+     - -397.12
+     - 38.48
+     - -386.30
+     - 88.37
+   * - ff, whole chain without Cinj
+     - -519.85
+     - 46.95
+     - -509.00
+     - 85.17
+   * - ff, attenuator at a_p - a_n
+     - -21.40
+     - 5.09
+     - -20.57
+     - 9.98
+   * - ff, attenuator referred to the output
+     - -138.06
+     - 32.84
+     - -132.70
+     - 64.37
+   * - ff, core alone, ideal gate drive
+     - -385.91
+     - 12.46
+     - -381.53
+     - 19.26
+   * - ff, injection J, with less without Cinj
+     - 122.73
+     - -8.47
+     - 122.70
+     - 3.20
+   * - ff, injection J, Cinj at half area
+     - 73.07
+     - -3.42
+     - 73.10
+     - 4.93
+   * - ff, without Cinj, vcont held at AC ground
+     - -585.55
+     - 33.93
+     - -578.26
+     - 47.53
+   * - ff, attenuator referred to the output, vcont held
+     - -206.16
+     - 19.79
+     - -205.00
+     - 26.28
+
+The second table is at 10 mV per tone, where an exactly cubic part gives
+1/64 of its 40 mV figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, part
+     - Lower, in phase
+     - Lower, quadrature
+     - Upper, in phase
+     - Upper, quadrature
+   * - tt, whole chain as is
+     - 0.25
+     - -0.47
+     - 0.23
+     - -0.73
+   * - tt, whole chain without Cinj
+     - -2.28
+     - -0.27
+     - -2.29
+     - -0.72
+   * - tt, attenuator at a_p - a_n
+     - 0.20
+     - -0.03
+     - 0.19
+     - -0.09
+   * - tt, attenuator referred to the output
+     - 1.98
+     - -0.34
+     - 1.91
+     - -0.94
+   * - tt, core alone, ideal gate drive
+     - -4.29
+     - 0.05
+     - -4.23
+     - 0.15
+   * - tt, injection J, with less without Cinj
+     - 2.53
+     - -0.20
+     - 2.52
+     - -0.02
+   * - tt, injection J, Cinj at half area
+     - 1.51
+     - -0.09
+     - 1.51
+     - 0.05
+   * - ss, whole chain as is
+     - 2.34
+     - -0.75
+     - 2.23
+     - -2.15
+   * - ss, whole chain without Cinj
+     - -0.83
+     - -0.62
+     - -0.93
+     - -2.15
+   * - ss, attenuator at a_p - a_n
+     - 0.27
+     - -0.06
+     - 0.26
+     - -0.19
+   * - ss, attenuator referred to the output
+     - 3.55
+     - -0.76
+     - 3.39
+     - -2.47
+   * - ss, core alone, ideal gate drive
+     - -3.90
+     - 0.06
+     - -3.83
+     - 0.19
+   * - ss, injection J, with less without Cinj
+     - 3.17
+     - -0.14
+     - 3.16
+     - -0.00
+   * - ss, injection J, Cinj at half area
+     - 1.90
+     - -0.05
+     - 1.90
+     - 0.07
+   * - ff, whole chain as is
+     - -5.42
+     - 0.60
+     - -5.25
+     - 1.34
+   * - ff, whole chain without Cinj
+     - -7.36
+     - 0.71
+     - -7.19
+     - 1.30
+   * - ff, attenuator at a_p - a_n
+     - -0.28
+     - 0.08
+     - -0.26
+     - 0.16
+   * - ff, attenuator referred to the output
+     - -1.80
+     - 0.53
+     - -1.71
+     - 1.05
+   * - ff, core alone, ideal gate drive
+     - -5.59
+     - 0.16
+     - -5.53
+     - 0.22
+   * - ff, injection J, with less without Cinj
+     - 1.95
+     - -0.11
+     - 1.95
+     - 0.05
+   * - ff, injection J, Cinj at half area
+     - 1.16
+     - -0.04
+     - 1.15
+     - 0.07
+
+The attenuator referred to the output and the core alone add up to the
+chain without Cinj within 6 uV at tt and ff. At ss the sum is 28 to 33 uV
+less compressive in phase than the chain, a share that the two parts taken
+apart do not account for. The attenuator is expansive at tt and ss and
+compressive at ff, while the core is compressive at every corner, so at tt
+and ss the attenuator cancels part of the core's cubic and the core sets
+the chain's native IM3. Most of the quadrature comes from the
+attenuator. At 10 mV the attenuator's part at ss is larger than a cube
+would give (3.55 uV in phase against 2.69 uV scaled from 40 mV), while the
+core's follows the cube within 3 %, so the chain's own in-phase IM3 at ss
+falls to 0.38 times tt at 10 mV.
+
+6.3 Injection
+-------------
+
+The coupling is the ratio of vtail to sq at the 10 MHz difference tone with
+Cinj, less the same ratio without it. The table compares the coupling and
+the injection J with every Cinj unit at half its area against the full
+size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcont (V)
+     - Coupling
+     - Coupling ratio, half area
+     - J ratio, lower
+     - J ratio, upper
+   * - tt
+     - 1.2710
+     - 0.2698
+     - 0.581
+     - 0.598
+     - 0.600
+   * - ss
+     - 1.2819
+     - 0.2730
+     - 0.584
+     - 0.600
+     - 0.602
+   * - ff
+     - 1.2475
+     - 0.2676
+     - 0.579
+     - 0.595
+     - 0.597
+
+The coupling is within 2 % of 0.270 at every corner, and J follows it. The
+half-area units give 0.58 times the coupling and 0.60 times J at every
+corner. J is in phase with the cube within 13 uV of quadrature, so it can
+cancel the in-phase part only.
+
+6.4 Tracking
+------------
+
+The table gives the in-phase parts of the chain without Cinj (native) and
+of the injection, each the mean of the two sidebands, against tt. The last
+column is the share of the native cubic that the injection cancels, 1 for
+an exact cancellation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, level
+     - Native (uV)
+     - Native / tt
+     - Injected (uV)
+     - Injected / tt
+     - Injected / -native
+   * - tt, 40 mV
+     - -172.04
+     - 1.00
+     - 157.57
+     - 1.00
+     - 0.92
+   * - ss, 40 mV
+     - -115.63
+     - 0.67
+     - 192.64
+     - 1.22
+     - 1.67
+   * - ff, 40 mV
+     - -514.43
+     - 2.99
+     - 122.72
+     - 0.78
+     - 0.24
+   * - tt, 10 mV
+     - -2.29
+     - 1.00
+     - 2.53
+     - 1.00
+     - 1.10
+   * - ss, 10 mV
+     - -0.88
+     - 0.38
+     - 3.16
+     - 1.25
+     - 3.59
+   * - ff, 10 mV
+     - -7.28
+     - 3.18
+     - 1.95
+     - 0.77
+     - 0.27
+
+At 40 mV the native in-phase cubic is 0.67 times the tt value at ss and
+2.99 times at ff, and the injection 1.22 and 0.78 times, against 0.7, 3,
+1.2 and 0.8 in the Echela VGA design failure notes (F15, "The injection
+does not follow the corners"). The injection then overshoots by 1.67 times
+at ss and cancels a quarter of the native cubic at ff. Since the coupling
+holds over the corners, the injection's spread must come from the squaring
+pair's IM2 at sq and from M3's transfer to the output, not from the
+divider.
+
+For the two to track, the native cubic has to keep one ratio to the
+injection at every corner. Most of its spread is the attenuator's. Its
+part at the output moves from +105 uV at tt to +172 uV at ss and -138 uV at
+ff, while the core's moves from -280 uV to -257 and -386 uV. The gate tones
+that 12 dB needs are 0.77 times tt at ss and 1.51 times at ff, because the
+core's gain spreads with the corner, and the shunt works at another vcont
+at each corner. A gain stage whose gain holds over the corners would hold
+the gate swing and the shunt's point at 12 dB. No such stage has been run. From
+these parts alone, with the attenuator's part held at its tt value the
+native cubic would be about 0.88 times tt at ss and 1.63 times at ff, so
+the injection would still have to change by about 0.72 at ss and 2.1 at
+ff against its spread today.
+
+6.5 Shunt Gate Drive
+--------------------
+
+The quadrature of the native IM3 comes from the drive of the shunt gates
+through the bench's 1 kohm. With the vcont node held at AC ground (1 uF)
+and without Cinj, the table gives the upper sideband at 40 mV per tone,
+from the rows of section 6.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Native, 1 kohm (uV)
+     - Native, held (uV)
+     - Attenuator at the output, 1 kohm (uV)
+     - Attenuator at the output, held (uV)
+   * - tt
+     - -172.83 - 42.67j
+     - -91.11 + 13.33j
+     - +101.65 - 56.44j
+     - +186.54 - 1.23j
+   * - ss
+     - -119.15 - 130.85j
+     - +119.59 + 10.49j
+     - +166.28 - 152.91j
+     - +413.40 - 11.79j
+   * - ff
+     - -509.00 + 85.17j
+     - -578.26 + 47.53j
+     - -132.70 + 64.37j
+     - -205.00 + 26.28j
+
+The Echela VGA Design Review (section 5, "Review of the Built
+Specification", finding D15) gives -104 - 124j uV turning to +125 + 12j uV
+for the same case, and the schematic confirms it. With the gates held the
+attenuator's quadrature falls to 12 uV or less at tt and ss, and its
+in-phase part grows in magnitude at every corner, so the drive through
+1 kohm also hides part of the attenuator's own cubic. At ss the held chain
+is then expansive, and the injection, which is expansive too, can only add
+to it.
+
+7 Open Items
 ============
 
 The following are open.

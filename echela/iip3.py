@@ -101,7 +101,7 @@ def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PE
     lines += list(before_tran)
     lines += [
         f"tran {step:g} {stop:g} 0 {step:g}",
-        f"write {raw_name} dout din",
+        f"write {raw_name} {' '.join(save)}",
         ".endc",
         ".end",
     ]
