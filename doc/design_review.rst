@@ -241,3 +241,185 @@ The first cut was run again, its waveforms were read, and its tone level was swe
      - Three attempts with a higher vcas broke the tt cancellation (design failure notes, F18).
      - ac bench of the corner crossings record
      - open
+
+4 Review of the built specification
+===================================
+
+The whole specification was run again on a clean clone with an empty HOME.
+Its linearity was measured again with an independent two-tone script, and
+the design was run on cases outside its benches: other tone frequencies and
+levels, other input common modes, corner crossings, wake-up cases, the
+model away from its points, and the drawn core's GDS and extraction. The
+plan's work after the specification (Echela VGA Architecture, section 8)
+was then read against them. The table lists those findings in the same
+form. Rows D1 to D15 come from
+the runs and rows P1 to P5 from the reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+     - Status
+   * - D1
+     - In CI on a clean clone the flow bench hung in Yosys's ABC pass for 30 minutes, its log stopped at "Extracting gate netlist" while ABC's output had been written in the same minute, and seq_routed and seq_slack gave no value. Four further runs finished.
+     - serious
+     - A time limit on each flow step well under signoff's, and one retry that is printed as a count, so that a second hang fails.
+     - CI on a clean clone
+     - open, planned cover: the flow bench with step time limits and its printed retry count, then CI on a clean clone
+   * - D2
+     - The cancellation on the schematic is 5.85 dB at tt against the 6 dB that the specification sets there (6.42 dB with the core extracted).
+     - serious
+     - The tracking design of D3, and a schematic configuration with its own cancellation row.
+     - cancellation_schematic
+     - open, planned cover: cancellation_schematic in the schematic configuration
+   * - D3
+     - The injection does not track the corners (cancellation 6.42, 0.22 and 1.08 dB at tt, ss and ff). The native cubic is 0.7 and 3 times tt's at ss and ff while the injection is 1.2 and 0.8 times, the injected IM3 is in phase, so rescaling alone reaches only 6.6, 1.2 and 6.9 dB, and at ss the upper sideband's quadrature exceeds its in-phase part.
+     - serious
+     - Maximum gain held within 1 dB over the corners first, then the quadrature's source removed or the injection phased, then the injection scaled.
+     - cancellation_corners, gain_max_window
+     - open, planned cover: cancellation_corners and gain_max_window at every corner
+   * - D4
+     - At ss the injection raises the IM3 below 40 mV per tone (-0.98 to -1.24 dB of cancellation from 5 to 20 mV in the level sweep), and other tone pairs move the tt cancellation by several dB.
+     - serious
+     - The tracking design, with the injection path flat over the difference tone.
+     - cancel_never_hurts at 10 and 40 mV per tone
+     - open, planned cover: cancel_never_hurts at 10 and 40 mV
+   * - D5
+     - At a fixed vcont (1.2701 V, tt) the gain is 7.6, 12.0 and 15.6 dB with the input common mode at 1.25, 1.30 and 1.35 V.
+     - serious for the AGC
+     - vga_ctl refers the shunt's drive to the attenuator's common mode.
+     - law rows at an input common mode of 1.2 and 1.4 V
+     - open, later work (vga_ctl)
+   * - D6
+     - The control law stays within 0.5 dB of maximum up to 1.0 V and then falls by 47 to 102 dB/V at 12 dB.
+     - moderate
+     - vga_ctl shapes a law linear in dB.
+     - law rows
+     - open, later work (vga_ctl)
+   * - D7
+     - The model's cubic has no limit. One 10 MHz tone of 400 mV at vcont 0, tt gives 667 mV out against 1488 mV from the transistors, and 600 mV in gives a 7.5 V peak.
+     - serious
+     - An output limit fitted to the transistors.
+     - a model limit row
+     - open, later work (model limits)
+   * - D8
+     - The model passes DC while the macro has a high-pass near 0.3 MHz, its knee gain is 1.15 to 1.63 dB off, its IIP3 with tones at 50 and 60 MHz is 1.7 to 1.9 dB optimistic, and it has no pwr_en, fast or iref pin.
+     - moderate
+     - High-pass, knee points, frequency dependence tabulated or stated, and the macro's pins with wake-up.
+     - model rows
+     - open, later work (model limits)
+   * - D9
+     - The core's tail current of about 2 mA leaves through 0.23 um of metal1 in the guard ring (8.7 mA/um), which raises vss by 9 mV.
+     - serious
+     - A vss strap and port sized for the tail.
+     - layout review; LVS
+     - open, later work (layout of the signal path)
+   * - D10
+     - The core's halves are not mirror images (the gate tracks are 22 % longer on g_p), so common mode in converts to differential out at -36.2 dB and differential in to common mode out at -44.7 dB at 100 MHz.
+     - moderate
+     - Mirrored wiring, and both conversions printed.
+     - ac bench figures
+     - open, later work (layout of the signal path)
+   * - D11
+     - The core's gates are contacted at one end (about 17 ohm per input device, about 1.1 dB of the pair's noise), its taps reach vss through diffusion, and sq couples 57 fF to vdd.
+     - moderate
+     - Contacts at both ends, strapped taps, sq moved or shielded.
+     - layout review
+     - open, later work (layout of the signal path)
+   * - D12
+     - With no tone during the wake the wake post script fitted a 3 nV tone and printed wake_ns 545 and ready_margin_ns -145.
+     - moderate
+     - The post script refuses a record whose tone is far below the drive.
+     - a test on a quiet record
+     - open, planned cover: a test that feeds the wake post a quiet record and expects a refusal
+   * - D13
+     - The datasheet omitted four facts that a user needs: the netlists' need for ngbehavior=hsa, the time that the offset at ready takes to fall below 10 mV, the output common mode following vdd, and the common-mode peak at a corner crossing.
+     - moderate
+     - Datasheet sections on each, every figure with its run.
+     - reading at review
+     - fixed: datasheet sections 5.3, 5.4 and 7.5 (see M3)
+   * - D14
+     - Over ten mismatch samples at tt the IIP3 with injection spans 1558 to 2963 mV (2528 mV nominal). Sample 3 gave 1560 mV with Cinj and 1115 mV without, about 2.9 dB, although the pairing is approximate because removing instances shifts later draws.
+     - moderate
+     - A record over the samples with the draws kept, and the squaring pair's and shunt's mismatch weighed in the tracking design.
+     - a record outside CI
+     - open, with the tracking design of D3
+   * - D15
+     - The native IM3 depends on the impedance that drives vcont. The bench's 1 kohm DAC resistance against the shunt's gate capacitance carries mid's second-order signal onto the gates, and holding vcont at AC ground turns the ss upper-sideband IM3 without injection from -104 - 124j to +125 + 12j uV and the tt IIP3 without injection from 1207 to 1639 mV.
+     - serious
+     - A defined drive of the shunt gates inside the macro (a decoupling capacitor, or vga_ctl).
+     - IIP3 and cancellation with the DAC's resistance at 0, 1 and 10 kohm
+     - open, with the tracking design of D3 (decoupling) or later work (vga_ctl)
+   * - P1
+     - Tracking gm times RL needs the tail at 1.7 times at ff and 0.5 to 0.7 times at ss. RL's current is fixed by vocm, so the change lands in the pMOS sources, whose Vdsat reaches 0.3 to 0.49 V at ff against a Vsd of 0.53 V less a 160 mV swing, and at ss the CMFB loses its range.
+     - serious
+     - A DC plan for the tail range before any size changes.
+     - the DC plan in doc/; headroom bench at ff, 1.98 and 1.62 V
+     - open, with the tracking design of D3
+   * - P2
+     - With the shunt's gate at vdd the floor is -3.39 dB at a 1.4 V input. A 1 dB common-mode rule down to the floor ties the 1.3 V case to it, and an output stage under the rail costs 3 to 4.4 dB more.
+     - serious
+     - The common-mode and corner rules over the linear range only, and the floor sized at ss, 1.62 V and a 1.4 V input counting the output stage's drop.
+     - gain_min_vicm
+     - open, later work (vga_ctl)
+   * - P3
+     - The squaring pair works in weak inversion with gm R1 about 12.5, so its IM2 at sq is about vd^2/(8 n UT) within 8 % whatever its current or R1, and follows 1/T. Re-referencing it cannot move the injection.
+     - serious
+     - The gain stage's spread first, then the divider or M3's gm scaled by a replica of the shunt's overdrive, or by a PTAT current.
+     - cancellation_corners
+     - open, with the tracking design of D3
+   * - P4
+     - At the 12 dB vcont the shunt's gate must be within 5 mV for 0.5 dB, a 1 MHz control takes about 0.9 us from 0 V, and the shunt's sink current moving into the followers steps a_p and a_n by 12 to 20 mV, which Cc passes onto g. The wake bench runs at vcont 0 only.
+     - serious
+     - vga_ctl settled within the fast phase, and wake rows at vcont 0, the 12 dB point and vdd.
+     - wakeup at three values of vcont
+     - open, later work (vga_ctl)
+   * - P5
+     - The added checks take CI from about 80 to about 160 CPU-minutes.
+     - moderate
+     - A budget for each bench, with the rest as recorded make targets.
+     - CI time in the README
+     - open, planned cover: CI time for each bench in the README
+
+The repairs made in this cut against these findings are listed below in
+the same form. Each names the finding that it answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+     - Status
+   * - M1
+     - A hang in one flow step (D1) held the flow bench until signoff's own time limit, and the row gave no value.
+     - serious
+     - A time limit on each flow step, a single retry printed as a count, and a failure on a second hang.
+     - flow bench; CI on a clean clone
+     - open, planned cover: the flow bench's printed retry count and a clean-clone CI run
+   * - M2
+     - The wake post script took a quiet record as data (D12).
+     - moderate
+     - The post script refuses a record whose fitted tone is far below the drive.
+     - a test on a quiet record in tests/
+     - open, planned cover: that test, which must fail on the unrepaired script
+   * - M3
+     - The datasheet omitted four facts (D13).
+     - moderate
+     - Datasheet 7.5 gives the ngbehavior=hsa requirement (12.00 against 11.86 dB at the tt 12 dB vcont, IIP3 2425 against 1391 mV at 20 mV per tone). Datasheet 5.3 gives the offset's decay (-176 mV at ready, 1.66 us to 10 mV and 0.58 us at ss, 0.006 mV with a quiet input). Datasheet 5.4 gives the output common mode's supply tracking (50.27 mV for a 50 mV step at tt, within 5 mV in 9.4 ns) and the common-mode peak (13.8 dB at ss, 1.98 V, -40 C).
+     - the offset and supply_step benches; ac at the corners and crossings; an iip3 run folder's deck run by hand with and without ngbehavior=hsa
+     - fixed
+   * - M4
+     - CI time had no budget per bench (P5).
+     - moderate
+     - The README gives the CI time of each bench.
+     - CI time in the README
+     - open, planned cover: the README's table against a whole CI run
