@@ -97,7 +97,14 @@ while centre + period / 2 <= last
   let centre = centre + slide
 end
 
-* A quiet record stays under 10 mV, so no decay is fitted to it.
+* A quiet record stays under 10 mV, so no decay is fitted to it. A record
+* that starts above 10 mV and ends before the fall voids the run.
+if abs(offset_ready_mv) >= 10 & below_time < 0
+  echo "Error: the offset is still over 10 mV where the record ends"
+end
+if abs(offset_ready_mv) >= 10 & points <= 10
+  echo "Error: too few windows over 1 mV to fit the decay"
+end
 if below_time > 0
   let below_10mv_us = below_time * 1e6
   echo "below_10mv_us = $&below_10mv_us"
