@@ -23,6 +23,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET_DB = 12.0
 TONES = (100e6, 110e6)
 TONE_PEAK = 0.040
+# The injection must help at small signal too, where the chain is closest to cubic.
+SMALL_TONE_PEAK = 0.010
 # Three of the longest bias time constant, Rb (Cc + gate) at ss, about 0.5 us.
 SETTLE = 1.6e-6
 PERIODS = 4
@@ -169,6 +171,20 @@ def fixed_point(header, netlist, folder, name, vcont, tone):
     return measure(folder / f"{name}.raw")
 
 
+def cancellation(with_injection, without):
+    """IIP3 gain of the injection in dB, from the two intercepts."""
+    if with_injection <= 0 or without <= 0:
+        raise BenchError("an intercept that is not positive")
+    return 20 * math.log10(with_injection / without)
+
+
+def worst_cancellation(levels):
+    """{tone level: (IIP3 with Cinj, IIP3 without)} to the lowest cancellation in dB."""
+    if not levels:
+        raise BenchError("no tone level was compared")
+    return min(cancellation(*pair) for pair in levels.values())
+
+
 def environment():
     try:
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
@@ -201,7 +217,18 @@ def main(argv=None):
         plain.write_text(without_injection(netlist.read_text()))
         reference = fixed_point(header, plain, folder, "iip3_noinj", vcont, tone)
         figures["iip3_noinj_mv"] = reference.iip3 * 1e3
-        figures["cancel_db"] = 20 * math.log10(result.iip3 / reference.iip3)
+        figures["cancel_db"] = cancellation(result.iip3, reference.iip3)
+        levels = {tone: (result.iip3, reference.iip3)}
+
+        # the same vcont at the small tone level, with and without Cinj
+        if abs(SMALL_TONE_PEAK - tone) > 1e-6:
+            small = fixed_point(header, netlist, folder, "iip3_small", vcont, SMALL_TONE_PEAK)
+            small_reference = fixed_point(header, plain, folder, "iip3_small_noinj", vcont, SMALL_TONE_PEAK)
+            figures["iip3_10mv_mv"] = small.iip3 * 1e3
+            figures["iip3_noinj_10mv_mv"] = small_reference.iip3 * 1e3
+            figures["cancel_10mv_db"] = cancellation(small.iip3, small_reference.iip3)
+            levels[SMALL_TONE_PEAK] = (small.iip3, small_reference.iip3)
+        figures["cancel_min_db"] = worst_cancellation(levels)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # tests/test_iip3_netlist.py : netlist without the injection capacitor
 # ---------------------------------------------------------------------------
+import math
+
 import pytest
 
 from echela import iip3
@@ -83,5 +85,27 @@ def test_comparison_only_without_a_seed(bench, monkeypatch, capsys, seed, compar
     assert iip3.main([]) == 0
     printed = capsys.readouterr().out
     assert ("cancel_db = 6.0206" in printed) == compared
-    assert len(bench) == int(compared)
+    assert ("cancel_min_db = 0\n" in printed) == compared
+    assert len(bench) == 3 * int(compared)
     assert "iip3_mv = 2000" in printed
+    if compared:
+        assert sorted((call[3], call[5]) for call in bench) == [
+            ("iip3_noinj", 0.04), ("iip3_small", 0.01), ("iip3_small_noinj", 0.01)]
+
+
+def test_cancellation_is_the_intercept_ratio_in_db():
+    assert iip3.cancellation(2.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
+    assert iip3.cancellation(1.0, 2.0) == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_worst_cancellation_takes_the_lower_level_in_either_order():
+    good, bad = (4.0, 1.0), (0.9, 1.0)
+    assert iip3.worst_cancellation({0.04: good, 0.01: bad}) == pytest.approx(20 * math.log10(0.9))
+    assert iip3.worst_cancellation({0.04: bad, 0.01: good}) == pytest.approx(20 * math.log10(0.9))
+
+
+def test_worst_cancellation_refuses_no_level_or_a_bad_intercept():
+    with pytest.raises(BenchError):
+        iip3.worst_cancellation({})
+    with pytest.raises(BenchError):
+        iip3.worst_cancellation({0.04: (0.0, 1.0)})

@@ -611,6 +611,13 @@ C {devices/lab_pin.sym} 3120 340 0 1 {name=l328 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3120 370 0 1 {name=l329 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3080 340 0 0 {name=l330 sig_type=std_logic lab=pwr_off}
 T {power-down: vbt to vdd, bm_a to vss} 3140 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 480 0 0 {name=MNBMK L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 450 0 1 {name=l335 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3120 480 0 1 {name=l336 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 510 0 1 {name=l337 sig_type=std_logic lab=bm_a}
+C {devices/lab_pin.sym} 3080 480 0 0 {name=l338 sig_type=std_logic lab=fast_early}
+T {lifts bm_a at every wake, as MNKICK does vcn. The 1 uA alone
+left the tail 12 mV low at ss when fast opened (wake 859 ns)} 3140 460 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 2040 0 0 {name=CWBT m=1 value=20f}
 C {devices/lab_pin.sym} 800 2010 2 0 {name=l331 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} 800 2070 2 0 {name=l332 sig_type=std_logic lab=vss}
