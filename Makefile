@@ -15,7 +15,7 @@ BENCHES    := tran ac iip3 supply wake cmfb startup
 # signoff's command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl layout osdi model layout-png test check typical seq flow blocks headroom linearity budget crossings plots clean
+.PHONY: all setup netlist rtl layout osdi model layout-png test check typical seq flow blocks headroom linearity budget mismatch crossings plots clean
 
 all: setup netlist rtl layout osdi
 
@@ -133,6 +133,12 @@ budget: all
 	    cp build/signoff/vga.sim.budget/spec/budget/$$corner/budget.json build/budget/$$corner.json; \
 	done
 	$(PYTHON) -m echela.budget --tables build/budget > build/budget/tables.rst
+
+# the injection over the ten mismatch samples at tt, each against its own
+# draw with Cinj's vtail plates on vss, outside CI
+mismatch: all
+	@mkdir -p build/mismatch
+	set -o pipefail; $(SIGNOFF) sim doc/mismatch/mismatch.toml pairs --corner tt -j 4 | tee build/mismatch/pairs.log
 
 # datasheet curves, outside CI
 # Each signoff sim empties its bench's run folder, so every raw file and log

@@ -274,6 +274,65 @@ lies under the specification's 6 dB whatever the injection, with the upper
 IM3 sideband about twice the lower. None of the three was kept, and the
 miss at the crossing is open.
 
+F22 Held shunt gates made the slow corner's cubic expansive
+-----------------------------------------------------------
+
+The shunt gates were driven only by the bench's 1 kohm, so mid's
+second-order signal reached them through their capacitance and turned the
+IM3's phase (upper sideband at ss, without Cinj, -119 - 131j uV on the
+schematic, ``make budget``). A first attempt held them with 100 pF on vcont
+alone. The quadrature went (the same sideband became +107 + 10j uV), but
+at ss the native cubic was then expansive, of the injection's own sign,
+and the injection lowered the IIP3 by 4.45 dB at ss while it raised it by
+1.90 dB at tt. These were diagnostic runs of the iip3 bench's own deck
+(``echela.iip3.deck``) on edited copies of the schematic netlists, outside
+the repository. The capacitor is kept (MCD in vga_att), and the gain
+stage was changed next, because the attenuator's part of the cubic follows
+the attenuation that the 12 dB point needs, 8.1 dB at tt against 10.5 dB
+at ss and 4.4 dB at ff.
+
+F23 Tail current bought gain at ss but not at ff
+------------------------------------------------
+
+As the second attempt at holding the maximum gain, the tail reference was
+scaled per corner in the same diagnostic runs (gates held, Cinj1 at 24 um).
+At ss, half the reference current gave a tail of 1.22 mA, a maximum gain of
+18.81 dB against tt's 18.90 dB, a native cubic of -165 uV and a
+cancellation of 12.3 dB at 40 mV and 5.7 dB at 10 mV per tone. At ff, 1.3
+and 1.6 times the current raised the maximum gain only from 15.26 to 16.00
+and 16.45 dB, while the IIP3 without Cinj fell from 653 to 577 and 443 mV,
+because the pMOS sources run out of headroom under the 12 dB swing (0.18 V
+left over Vdsat at 1.3 times). The slow corner's half was kept as the aim
+of the new reference, and the fast corner's gain was left to other work.
+
+F24 Replicas that followed the tail lost the gain at ff
+-------------------------------------------------------
+
+The third attempt fed the vbg replica and the fast buffers from the same
+scaled reference as the tail, so that the gate bias followed the tail
+current. At ss the tail came to 1.21 mA but the native cubic was only
+-85 uV, so the injection still lowered the IIP3 (-0.55 dB), and at 1.47
+times the current at ff vbg rose far enough to push M1 into triode: the
+maximum gain fell to 10.3 dB and the iip3 search found no 12 dB point. Not
+kept. The design keeps a constant-gm reference (MNBMA, MNBMB, RBM and the
+MPBM mirror in vga_bias) on the tail mirror MPTD alone, with the pMOS
+sources widened to 120/0.5 um for the fast corner's larger current and
+Cinj cut to one 24 x 24 um unit. With the core extracted the maximum gain
+is 18.70, 18.16 and 16.57 dB at tt, ss and ff (``signoff sim
+signoff/vga.toml ac --corner tt,ss,ff``), and the cancellation 7.80, 3.97
+and 0.30 dB (``signoff sim signoff/vga.toml iip3 --corner tt,ss,ff --samples
+0``). The fast corner's gain and cancellation stay open.
+
+F25 The new reference started too slowly at wake-up at ss
+---------------------------------------------------------
+
+With only its 1 uA start current from vbp, the constant-gm reference had
+not come up when fast opened at ss: the tail gate was 12.5 mV low, and the
+wake bench gave 859 ns with ready 458 ns early (``signoff sim
+signoff/vga.toml wake --corner ss``). MNBMK lifts bm_a while fast_early is
+high, as MNKICK does for vcn, and the same bench then gave 293.7 ns at ss
+and 293.9 ns at tt.
+
 2 Benches and tools
 ===================
 
@@ -339,3 +398,28 @@ step moved the gain by over 1 dB. Between 1.1 and 1.2 V the gain fell by
 1.07 dB from the next one. The sweep is now refined wherever a step moves
 the gain by over 0.5 dB, and the bench prints the widest step between the
 points near 12 dB (table_fine_step_db).
+
+F26 The flow bench hung in Yosys's ABC pass
+-------------------------------------------
+
+In a clean-clone CI run the flow bench hung in Yosys's ABC pass for 30
+minutes. The synthesis log stopped at "Extracting gate netlist of module
+vga_seq" while ABC's output.blif had been written, so seq_routed and
+seq_slack gave no value. The hang was reproduced with the flow's synthesis
+step alone: 7 of 7 runs hung with TERM unset and a 45-character TMPDIR, and
+none of 18 did with either TERM set or a short TMPDIR. The flow now gets a
+short temporary folder of its own under /tmp and a set TERM. Each flow step
+(synth to finish) runs under a 240 s limit, and its process group is ended
+on time-out. One retry is allowed and printed as ``retries``, and a second
+hang fails the bench.
+
+F27 The wake post script took a quiet record as data
+----------------------------------------------------
+
+A wake record with the input quiet through the wake, and the tone starting
+only after ready, was taken as data. The post script fitted an output tone
+of about 3 nV and printed wake_ns = 545 and ready_margin_ns = -145 with no
+signal behind them. The script now refuses a record in three cases: the
+input tone at the end is under 1 mV, the input tone at the fast opening is
+under half of that, or the final output tone is under half the input times
+a -20 dB gain floor. The tt wake figures are unchanged by the fix.

@@ -9,29 +9,45 @@ Echela VGA linearity at 12 dB gain
 1 Design
 ========
 
-At the 12 dB point the attenuator sets most of the chain's third-order
-distortion, and the IM2 injection into the tail gate of vga_core cancels
-its in-phase part. The attenuator's shunt is split into two 600/0.15 um
-halves in series between a_p and a_n, both gated by vcont, and MSM
-(80/0.5 um on vbn) draws about 0.45 mA from their common node mid. Each
-channel therefore carries DC and never works at Vds = 0, where the kit's
-nfet_01v8 (BSIM4 4.5) is not smooth in its higher derivatives. MSM is a
-copy of the follower sinks, so vbn turns it off in power-down, and at
+At the 12 dB point the chain's own third-order distortion is the sum of an
+expansive part from the attenuator's shunt and a compressive part from the
+gain stage, and the IM2 injection into the tail gate of vga_core cancels
+its in-phase part. The core's part is the larger at every corner (section
+6), while the attenuator's part follows the attenuation that the 12 dB
+point needs, and so the maximum gain. The attenuator's shunt is split into
+two 600/0.15 um halves in series between a_p and a_n, both gated by vcont,
+and MSM (80/0.5 um on vbn) draws about 0.45 mA from their common node mid.
+Each channel therefore carries DC and never works at Vds = 0, where the
+kit's nfet_01v8 (BSIM4 4.5) is not smooth in its higher derivatives. MSM is
+a copy of the follower sinks, so vbn turns it off in power-down, and at
 maximum gain (vcont at 0 V) the halves are off and it carries no current.
 
+The shunt gates are held at the difference tone by MCD in vga_att, an
+nfet_01v8 capacitor of about 100 pF on vcont. Without it the gates followed
+mid's second-order signal through their own capacitance against the DAC's
+1 kohm, which turned the IM3's phase and made it depend on the user's DAC.
+With the bench's 1 kohm the control keeps about 1.5 MHz of bandwidth.
+
+The tail current comes from a constant-gm reference in vga_bias, so the
+pair's gm times RL, and with it the maximum gain, holds at the cold corner.
+The tail runs at 1.92 mA at tt, 1.13 mA at ss and 2.87 mA at ff, and the
+maximum gain is 18.70, 18.16 and 16.57 dB with the core extracted.
+
 The injection reaches M3 through a capacitive divider in vga_inj. Cinj1
-(30 x 30 um) and Cinj2 (16 x 16 um) couple sq to vtail, and Cdiv1 to Cdiv3
-(30 x 30 um each) hold vtail to vss. The divider sets the share of the
-squaring pair's IM2 that reaches the tail, flat in frequency, and keeps the
-vtail time constant with Rbt near that of the first cut. Every capacitor is
-within the kit's 30 um. The netlist without injection removes every
-instance named Cinj in vga_inj, so Cdiv stays and the tail gate is still
-held at the difference tone.
+(24 x 24 um) couples sq to vtail, and Cdiv1 to Cdiv3 (30 x 30 um each)
+hold vtail to vss. The divider sets the share of the squaring pair's IM2
+that reaches the tail, flat in frequency, and keeps the vtail time
+constant with Rbt near that of the first cut. Every capacitor is within
+the kit's 30 um. The netlist without injection removes every instance
+named Cinj in vga_inj, so Cdiv stays and the tail gate is still held at
+the difference tone.
 
 The two-tone window of the iip3 bench opens at 1.6 us, three times the
 longest bias time constant (Rb with Cc and the core's gates at ss, about
-0.53 us). Mismatch samples skip the run without injection, because no row
-reads it there.
+0.53 us). The bench compares with the netlist without Cinj at 40 and at
+10 mV per tone. Mismatch samples skip that comparison in sign-off, because
+no sign-off row reads it there, and ``make mismatch`` records it outside
+CI with each sample's own draws kept (section 5.1).
 
 2 Shunt Symmetry
 ================
@@ -450,6 +466,120 @@ holding the gate it is 1248, 1335 and 664 mV (design 2), 1.4 dB lower at tt.
 Raising RL for gain margin at ff increased the quadrature part at tt, which
 no injection can cancel, and the cancellation at tt fell to 3.9 dB at best
 (RL L = 4.6 um). The gain margin at ff is therefore not taken from RL.
+
+5.1 Tracking Design
+-------------------
+
+The design that follows the budget of section 6 came in three steps, each
+recorded in the design failure notes (F22 to F25). The shunt gates were
+held first, which removed the quadrature but left the slow corner's cubic
+expansive. The tail current then came from a constant-gm reference, which
+brought the slow corner's maximum gain to within 0.6 dB of tt and made its
+cubic compressive again. Last, Cinj was cut to one 24 x 24 um unit against
+the smaller native cubic at tt.
+
+``make linearity`` on the final design (every leaf from its schematic)
+gives the IIP3 below in mV per tone at the 12 dB vcont, with the slope of
+IM3 in dB per dB from 5 to 40 mV. The chain is now cubic at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, case
+     - 5 mV
+     - 10 mV
+     - 20 mV
+     - 40 mV
+     - 60 mV
+     - Slope 5 to 40 mV
+   * - tt, with Cinj
+     - 3688
+     - 3230
+     - 3316
+     - 4423
+     - 2106
+     - 2.82
+   * - tt, without Cinj
+     - 1715
+     - 1796
+     - 1788
+     - 1638
+     - 1292
+     - 3.04
+   * - ss, with Cinj
+     - 1950
+     - 2116
+     - 2088
+     - 1767
+     - 1341
+     - 3.09
+   * - ss, without Cinj
+     - 1013
+     - 1033
+     - 1029
+     - 983
+     - 890
+     - 3.03
+   * - ff, with Cinj
+     - 691
+     - 692
+     - 681
+     - 636
+     - 576
+     - 3.07
+   * - ff, without Cinj
+     - 664
+     - 664
+     - 654
+     - 613
+     - 556
+     - 3.07
+
+The cancellation in dB over the same levels follows. It is positive at
+every corner and level, and 6 dB or more at tt at 40 mV, where the
+specification sets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5 mV
+     - 10 mV
+     - 20 mV
+     - 40 mV
+     - 60 mV
+   * - tt
+     - 6.65
+     - 5.10
+     - 5.36
+     - 8.63
+     - 4.24
+   * - ss
+     - 5.69
+     - 6.23
+     - 6.15
+     - 5.10
+     - 3.57
+   * - ff
+     - 0.35
+     - 0.35
+     - 0.35
+     - 0.33
+     - 0.30
+
+With the core extracted, the iip3 bench gives 7.80, 3.97 and 0.30 dB at
+40 mV per tone at tt, ss and ff (``signoff sim signoff/vga.toml iip3
+--corner tt,ss,ff --samples 0``). The fast corner's maximum gain is still
+2.1 dB under tt's, so its attenuator works at 4 dB less attenuation and
+the core sees 1.5 times the gate swing, and its native cubic is about six
+times tt's against an injection of half tt's. Its cancellation stays open.
+
+The cubic at tt is sensitive to the tail current. In diagnostic runs on the
+extracted core, a tail reference with a share of vbp's constant current
+mixed in raised the maximum gain at tt by 0.2 dB and cut the native
+in-phase cubic from -88 to -70 uV, and the cancellation at tt fell from
+7.4 to 4.2 dB, because the gain stage's compressive part and the
+attenuator's expansive part are of similar size.
 
 6 IM3 Budget
 ============
@@ -962,20 +1092,57 @@ in-phase part grows in magnitude at every corner, so the drive through
 is then expansive, and the injection, which is expansive too, can only add
 to it.
 
+6.6 Budget of the Tracking Design
+---------------------------------
+
+``make budget`` was run again on the final design (schematic, the same
+bench and corners). The table gives the in-phase IM3 at 40 mV per tone in
+uV, lower and upper sideband, of the parts of section 6.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - Chain without Cinj
+     - -92.8 / -91.2
+     - -255.4 / -251.5
+     - -660.9 / -652.2
+   * - Attenuator referred to the output
+     - 169.8 / 171.4
+     - 188.3 / 187.0
+     - -66.3 / -66.1
+   * - Core alone
+     - -269.6 / -266.1
+     - -467.4 / -460.3
+     - -586.9 / -578.5
+   * - Injection J
+     - 97.4 / 96.8
+     - 177.0 / 175.8
+     - 47.7 / 48.3
+
+With the maximum gain held at ss, the attenuator's part there is within
+11 % of tt's, where it was 1.6 times tt's. The core's part grew instead,
+because the tail runs at 0.59 times tt's current and M1's overdrive falls
+with it, and the injection grew 1.8 times. The injection over the native
+cubic is 1.06, 0.70 and 0.07 at tt, ss and ff. The quadrature of the
+native IM3 is under 10 uV at tt and ss, where section 6.2 gave up to
+131 uV before the gates were held, and 46 to 77 uV at ff, about a tenth
+of its in-phase part.
+
 7 Open Items
 ============
 
 The following are open.
 
-- The injection does not track the chain's own cubic over the corners. The
-  cancellation is 6.38 dB at tt against 6, 0.60 dB at ss against 0 and
-  1.26 dB at ff, and the 10 dB stretch row is missed at every corner. A
-  squaring pair in moderate inversion, whose IM2 falls less with
-  temperature, or an injection scaled with the shunt's overdrive, would be
-  needed. Both change vga_core or vga_bias.
-- Below 40 mV per tone the injection lowers the IIP3 at ss by up to 1.5 dB.
-- The maximum gain at ff is 15.19 dB against 15, with no margin for the
-  extracted core. RL cannot supply it (section 5).
+- The cancellation at ss and ff is 3.97 and 0.30 dB with the core extracted
+  against the 6 dB that the project's row cancellation_corners asks, and
+  the 10 dB stretch row is missed at every corner. The fast corner needs
+  its maximum gain held as well (section 5.1).
+- The cancellation at tt moves by several dB for a few percent of tail
+  current, so it depends on the tail reference's accuracy.
 - The symmetry bench uses an ideal 0.4 mA sink for the split shunt. In
   vga_att, MSM carries about 0.45 mA at the 12 dB point (attenuator block
   bench at tt).

@@ -149,6 +149,29 @@ def without_injection(netlist_text):
     return netlist_text[: match.start()] + "\n".join(kept) + netlist_text[match.end():]
 
 
+def injection_grounded(netlist_text):
+    """The same leaves with each Cinj unit's vtail plate moved to vss.
+
+    Every device stays in place, so a mismatch sample keeps all of its other
+    draws, and sq keeps its load.
+    """
+    match = re.search(r"(?ims)^\.subckt\s+vga_inj\b.*?^\.ends\b", netlist_text)
+    if not match:
+        raise BenchError("the netlist has no subcircuit vga_inj")
+    lines, moved = match[0].split("\n"), 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and re.match(r"(?i)x?cinj\w*$", fields[0]):
+            if len(fields) < 3 or "vtail" not in [node.lower() for node in fields[1:3]]:
+                raise BenchError(f"Cinj unit {fields[0]} has no vtail plate")
+            plates = [("vss" if node.lower() == "vtail" else node) for node in fields[1:3]]
+            lines[index] = " ".join([fields[0], *plates, *fields[3:]])
+            moved += 1
+    if not moved:
+        raise BenchError("vga_inj holds no instance named Cinj")
+    return netlist_text[: match.start()] + "\n".join(lines) + netlist_text[match.end():]
+
+
 def measure(raw_path):
     plot = read_raw(raw_path)[-1]
     return two_tone(plot["time"], plot["v(din)"], plot["v(dout)"], *TONES, start=SETTLE, periods=PERIODS)
@@ -197,6 +220,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--no-compare", action="store_true", help="skip the run without the injection capacitor")
     parser.add_argument("--tone-mv", type=float, default=TONE_PEAK * 1e3, help="tone level, differential peak per tone")
+    parser.add_argument("--keep-draws", action="store_true",
+                        help="compare on mismatch samples too, against Cinj with its vtail plate on vss")
     args = parser.parse_args(argv)
     header, netlist, folder, supply = environment()
     tone = args.tone_mv * 1e-3
@@ -211,10 +236,12 @@ def main(argv=None):
         "im3_upper_uv": result.im3_upper * 1e6,
     }
 
-    # No row reads the comparison on a mismatch sample, so it is skipped there.
-    if not args.no_compare and not os.environ.get("SIGNOFF_SEED"):
+    # No sign-off row reads the comparison on a mismatch sample, so it is
+    # skipped there unless the draws are kept.
+    if not args.no_compare and (args.keep_draws or not os.environ.get("SIGNOFF_SEED")):
         plain = folder / "cells_noinj.spice"
-        plain.write_text(without_injection(netlist.read_text()))
+        remove = injection_grounded if args.keep_draws else without_injection
+        plain.write_text(remove(netlist.read_text()))
         reference = fixed_point(header, plain, folder, "iip3_noinj", vcont, tone)
         figures["iip3_noinj_mv"] = reference.iip3 * 1e3
         figures["cancel_db"] = cancellation(result.iip3, reference.iip3)

@@ -109,3 +109,30 @@ def test_worst_cancellation_refuses_no_level_or_a_bad_intercept():
         iip3.worst_cancellation({})
     with pytest.raises(BenchError):
         iip3.worst_cancellation({0.04: (0.0, 1.0)})
+
+
+def test_grounded_injection_keeps_every_unit_with_vtail_on_vss():
+    grounded = iip3.injection_grounded(NETLIST)
+    block = injection_block(grounded)
+    assert block.count("XCinj") == 4
+    assert "XCinj1 vss sq " in block and "XCinj3 vss sq " in block
+    assert "XCinj2 vss sq sky130_fd_pr__cap_mim_m3_1 W=30 L=30\n+ MF=1 m=1" in block
+    assert "XCw3 vtail vss" in block and "XRbt vtail_dc vtail" in block
+    assert grounded.count("vga_core") == NETLIST.count("vga_core")
+
+
+def test_grounded_injection_fails_without_a_unit_or_its_vtail_plate():
+    with pytest.raises(BenchError):
+        iip3.injection_grounded(NETLIST.replace("XCinj", "XCload"))
+    with pytest.raises(BenchError):
+        iip3.injection_grounded(NETLIST.replace("XCinj1 vtail sq", "XCinj1 tail sq"))
+    with pytest.raises(BenchError):
+        iip3.injection_grounded("* no injection\n")
+
+
+def test_kept_draws_compare_on_a_sample_against_the_grounded_units(bench, monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert iip3.main(["--keep-draws"]) == 0
+    assert "cancel_db = 6.0206" in capsys.readouterr().out
+    assert len(bench) == 3
+    assert "XCinj1 vss sq" in (tmp_path / "cells_noinj.spice").read_text()

@@ -134,7 +134,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 60 0 0 {name=MPTD L=0.5 W=24 nf=4 mult=1 ad=3
 C {devices/lab_pin.sym} 880 60 0 0 {name=l35 sig_type=std_logic lab=vbt}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 60 2 0 {name=l37 sig_type=std_logic lab=vdd}
-T {50 uA at tt, 1/40 of the tail, from the
+T {48 uA at tt, 1/40 of the tail, from the
 constant-gm reference rather than vbp} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MNTDC L=0.5 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=vcn}
