@@ -68,53 +68,53 @@ mode of 1.3 V.
      - 0.253
      - 0.372
    * - cc, coupling loss at 10 MHz (dB) and corner (kHz)
-     - -2.73 / 398
-     - -2.74 / 453
-     - -2.21 / 250
+     - -2.72 / 398
+     - -2.70 / 454
+     - -2.20 / 250
    * - cc, gate error when fast opens (mV)
-     - -0.43
-     - -2.32
-     - -5.25
+     - -0.69
+     - -2.86
+     - -5.45
    * - core, gain (dB) and bandwidth (MHz)
-     - 18.1 / 668
-     - 22.4 / 636
-     - 20.9 / 528
+     - 18.0 / 635
+     - 21.2 / 590
+     - 20.7 / 503
    * - core, M1 Vds less Vdsat (V)
-     - 0.070
-     - 0.087
-     - 0.135
-   * - core, injection phase spread 10 to 220 MHz (degrees)
-     - 21.6
-     - 19.6
-     - 26.1
+     - 0.072
+     - 0.098
+     - 0.137
+   * - core, injection phase spread 10 to 210 MHz (degrees)
+     - 14.5
+     - 13.6
+     - 16.9
    * - bias, vocm error against vdd - 0.6 V (mV)
      - 72
      - 114
      - -112
    * - bias, power-down current (uA)
-     - 0.075
-     - 0.00004
-     - 0.15
+     - 0.074753
+     - 4.3375e-05
+     - 0.14567
    * - cmfb, phase margin (degrees) and unity gain (MHz)
-     - 73.7 / 38.4
-     - 70.7 / 54.0
-     - 64.4 / 54.2
+     - 74.8 / 35.3
+     - 75.8 / 38.5
+     - 65.8 / 50.4
    * - wake, enable to settled (ns) and ready margin (ns)
      - 293.2 / 107.5
-     - 293.6 / 107.1
-     - 293.6 / 107.1
+     - 293.4 / 107.3
+     - 294.1 / 106.6
    * - ac, maximum gain (dB)
-     - 14.17
-     - 18.31
-     - 17.59
+     - 14.05
+     - 17.14
+     - 17.44
    * - ac, minimum gain (dB)
-     - -10.86
-     - -8.53
-     - -12.61
+     - -10.98
+     - -9.70
+     - -12.76
    * - ac, bandwidth at maximum gain (MHz)
-     - 594
-     - 592
-     - 487
+     - 571
+     - 554
+     - 467
 
 3 Cases Found
 =============
@@ -128,8 +128,17 @@ bench then gives 293.6 ns there. The case is kept as the wake bench of the
 crossings configuration, since the sign-off corners cannot carry a
 crossing.
 
-The maximum gain at ff with the supply at 1.62 V is 14.17 dB, under the
-specification's 15 dB. There the tail current is 5 % lower than at 1.98 V,
-vcas falls with the supply so that M1 keeps only 0.07 V over Vdsat, and the
-core's gain drops by 0.85 dB. This is open and stands in the pending list.
-The sign-off corner ff (1.98 V) gives 15.24 dB on the extracted core.
+The maximum gain at ff with the supply at 1.62 V is 14.05 dB, under the
+specification's 15 dB. The constant-gm reference gives the tail 1.85 mA
+there against 2.87 mA at 1.98 V, vcas falls with the supply so that M1
+keeps only 0.07 V over Vdsat, and the maximum gain drops by 2.5 dB. This
+is open and stands in the pending list. The sign-off corner ff (1.98 V)
+gives 16.57 dB on the extracted core.
+
+The figures above were run again on the tracking design (shunt gates held
+by MCD, the tail from the constant-gm reference, Cinj1 at 24 um). Its
+reference raises the tail with the supply at ss, so the maximum gain at ss
+with 1.98 V is 19.9 to 20.9 dB from -40 to 85 C (``signoff sim
+signoff/vga.toml ac --corner ss --at vdd=1.98 --at temp=-40,27,85``,
+extracted core), outside the 17.7 to 19.7 dB window that gain_max_window
+holds at the sign-off corners.

@@ -86,7 +86,7 @@ or test that covers it, and its status in this cut.
      - moderate
      - Strap that is its net's sole connection, two-tone cubic for the model, negative margin printed for a loop of the wrong sign.
      - faults check
-     - built: swapped OTA inputs print -180 degrees and fail cmfb_pm; the cas_p trunk left out of the layout script fails LVS; ready raised one count early fails seq_bench; RREP drawn ten times long takes the output common mode to 0.45 V at ss and the model's IIP3 at 12 dB there under 250 mV (vocm_resistor, judged by model_iip3_own)
+     - built: swapped OTA inputs print -180 degrees and fail cmfb_pm; the cas_p trunk left out of the layout script fails LVS; ready raised one count early fails seq_bench; RREP drawn ten times long takes the output common mode to 0.60 V at ff, where the constant-gm reference gives the tail its largest current, and the model's IIP3 at 12 dB there under 250 mV (vocm_resistor, judged by model_iip3_own; it was judged at ss until the tail reference made ss the corner of least tail current)
    * - R10
      - Switching off on the raw en lets several flops resolve one edge differently, and a re-enable then gets a short fast phase.
      - moderate
@@ -270,25 +270,25 @@ the runs and rows P1 to P5 from the reading of the plan.
      - serious
      - A time limit on each flow step well under signoff's, and one retry that is printed as a count, so that a second hang fails.
      - CI on a clean clone
-     - open, planned cover: the flow bench with step time limits and its printed retry count, then CI on a clean clone
+     - fixed: the flow gets a short TMPDIR and a set TERM, each step runs under a 240 s limit with its process group ended on time-out, one retry is printed as flow.retries and a second hang fails (tests/test_flow.py; design failure note F26)
    * - D2
      - The cancellation on the schematic is 5.85 dB at tt against the 6 dB that the specification sets there (6.42 dB with the core extracted).
      - serious
      - The tracking design of D3, and a schematic configuration with its own cancellation row.
      - cancellation_schematic
-     - open, planned cover: cancellation_schematic in the schematic configuration
+     - fixed: cancellation_schematic in signoff/vga_schematic.toml, 8.63 dB at tt with every leaf from its schematic; 7.80 dB with the core extracted
    * - D3
      - The injection does not track the corners (cancellation 6.42, 0.22 and 1.08 dB at tt, ss and ff). The native cubic is 0.7 and 3 times tt's at ss and ff while the injection is 1.2 and 0.8 times, the injected IM3 is in phase, so rescaling alone reaches only 6.6, 1.2 and 6.9 dB, and at ss the upper sideband's quadrature exceeds its in-phase part.
      - serious
      - Maximum gain held within 1 dB over the corners first, then the quadrature's source removed or the injection phased, then the injection scaled.
      - cancellation_corners, gain_max_window
-     - open, planned cover: cancellation_corners and gain_max_window at every corner
+     - partly fixed: shunt gates held by MCD, tail from a constant-gm reference, Cinj1 24 um; the maximum gain is 18.70, 18.16 and 16.57 dB and the cancellation 7.80, 3.97 and 0.30 dB at tt, ss and ff (extracted); cancellation_corners and gain_max_window stand pending at ff and ss (design failure notes F22 to F24)
    * - D4
      - At ss the injection raises the IM3 below 40 mV per tone (-0.98 to -1.24 dB of cancellation from 5 to 20 mV in the level sweep), and other tone pairs move the tt cancellation by several dB.
      - serious
      - The tracking design, with the injection path flat over the difference tone.
      - cancel_never_hurts at 10 and 40 mV per tone
-     - open, planned cover: cancel_never_hurts at 10 and 40 mV
+     - fixed for the tone level: cancel_never_hurts reads the worse of 40 and 10 mV per tone, 0.30 dB at worst (ff); make linearity gives 0.30 dB or more from 5 to 60 mV at every corner. Other tone pairs were not run; the injection path spreads 15.2 degrees from 10 to 210 MHz (pending injection_flatness)
    * - D5
      - At a fixed vcont (1.2701 V, tt) the gain is 7.6, 12.0 and 15.6 dB with the input common mode at 1.25, 1.30 and 1.35 V.
      - serious for the AGC
@@ -336,7 +336,7 @@ the runs and rows P1 to P5 from the reading of the plan.
      - moderate
      - The post script refuses a record whose tone is far below the drive.
      - a test on a quiet record
-     - open, planned cover: a test that feeds the wake post a quiet record and expects a refusal
+     - fixed: the post script refuses a quiet record (tests/test_wake.py; design failure note F27)
    * - D13
      - The datasheet omitted four facts that a user needs: the netlists' need for ngbehavior=hsa, the time that the offset at ready takes to fall below 10 mV, the output common mode following vdd, and the common-mode peak at a corner crossing.
      - moderate
@@ -348,19 +348,19 @@ the runs and rows P1 to P5 from the reading of the plan.
      - moderate
      - A record over the samples with the draws kept, and the squaring pair's and shunt's mismatch weighed in the tracking design.
      - a record outside CI
-     - open, with the tracking design of D3
+     - recorded, open: make mismatch compares each sample with its own draws kept; five of ten samples give under 0 dB at the worse level (design failure note F28, pending mismatch_cancellation)
    * - D15
      - The native IM3 depends on the impedance that drives vcont. The bench's 1 kohm DAC resistance against the shunt's gate capacitance carries mid's second-order signal onto the gates, and holding vcont at AC ground turns the ss upper-sideband IM3 without injection from -104 - 124j to +125 + 12j uV and the tt IIP3 without injection from 1207 to 1639 mV.
      - serious
      - A defined drive of the shunt gates inside the macro (a decoupling capacitor, or vga_ctl).
      - IIP3 and cancellation with the DAC's resistance at 0, 1 and 10 kohm
-     - open, with the tracking design of D3 (decoupling) or later work (vga_ctl)
+     - fixed for the bench's 1 kohm: MCD holds the shunt gates (native IM3 quadrature under 10 uV at tt and ss, make budget). The runs with 0 and 10 kohm were not made
    * - P1
      - Tracking gm times RL needs the tail at 1.7 times at ff and 0.5 to 0.7 times at ss. RL's current is fixed by vocm, so the change lands in the pMOS sources, whose Vdsat reaches 0.3 to 0.49 V at ff against a Vsd of 0.53 V less a 160 mV swing, and at ss the CMFB loses its range.
      - serious
      - A DC plan for the tail range before any size changes.
      - the DC plan in doc/; headroom bench at ff, 1.98 and 1.62 V
-     - open, with the tracking design of D3
+     - fixed: the tail range is recorded in the headroom record (section 3); pMOS Vdsat 0.325 V at ff, over the 0.3 V aimed at, and 31 uA of pMOS current at ss, about 38 mV of CMFB range
    * - P2
      - With the shunt's gate at vdd the floor is -3.39 dB at a 1.4 V input. A 1 dB common-mode rule down to the floor ties the 1.3 V case to it, and an output stage under the rail costs 3 to 4.4 dB more.
      - serious
@@ -372,7 +372,7 @@ the runs and rows P1 to P5 from the reading of the plan.
      - serious
      - The gain stage's spread first, then the divider or M3's gm scaled by a replica of the shunt's overdrive, or by a PTAT current.
      - cancellation_corners
-     - open, with the tracking design of D3
+     - partly fixed: the gain stage's spread was taken first (constant-gm tail); the injection was not scaled by a replica, and the cancellation at ss and ff stays open
    * - P4
      - At the 12 dB vcont the shunt's gate must be within 5 mV for 0.5 dB, a 1 MHz control takes about 0.9 us from 0 V, and the shunt's sink current moving into the followers steps a_p and a_n by 12 to 20 mV, which Cc passes onto g. The wake bench runs at vcont 0 only.
      - serious
@@ -404,17 +404,17 @@ the same form. Each names the finding that it answers.
      - serious
      - A time limit on each flow step, a single retry printed as a count, and a failure on a second hang.
      - flow bench; CI on a clean clone
-     - open, planned cover: the flow bench's printed retry count and a clean-clone CI run
+     - fixed: flow bench with step limits and retries (tests/test_flow.py)
    * - M2
      - The wake post script took a quiet record as data (D12).
      - moderate
      - The post script refuses a record whose fitted tone is far below the drive.
      - a test on a quiet record in tests/
-     - open, planned cover: that test, which must fail on the unrepaired script
+     - fixed: tests/test_wake.py feeds quiet records and expects a refusal
    * - M3
      - The datasheet omitted four facts (D13).
      - moderate
-     - Datasheet 7.5 gives the ngbehavior=hsa requirement (12.00 against 11.86 dB at the tt 12 dB vcont, IIP3 2425 against 1391 mV at 20 mV per tone). Datasheet 5.3 gives the offset's decay (-176 mV at ready, 1.66 us to 10 mV and 0.58 us at ss, 0.006 mV with a quiet input). Datasheet 5.4 gives the output common mode's supply tracking (50.27 mV for a 50 mV step at tt, within 5 mV in 9.4 ns) and the common-mode peak (13.8 dB at ss, 1.98 V, -40 C).
+     - Datasheet 7.5 gives the ngbehavior=hsa requirement (without it the netlists no longer load; before MCD they gave 11.86 against 12.00 dB at the tt 12 dB vcont). Datasheet 5.3 gives the offset's decay (-126 mV at ready, 1.45 us to 10 mV and 0.57 us at ss, under 0.03 mV with a quiet input). Datasheet 5.4 gives the output common mode's supply tracking (49.98 mV for a 50 mV step at tt, within 5 mV in 9.7 ns, 22.9 ns at ss) and the common-mode peak (9.2 dB at ss, 1.98 V, 85 C).
      - the offset and supply_step benches; ac at the corners and crossings; an iip3 run folder's deck run by hand with and without ngbehavior=hsa
      - fixed
    * - M4

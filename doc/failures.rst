@@ -333,6 +333,34 @@ signoff/vga.toml wake --corner ss``). MNBMK lifts bm_a while fast_early is
 high, as MNKICK does for vcn, and the same bench then gave 293.7 ns at ss
 and 293.9 ns at tt.
 
+F28 The cancellation at tt did not survive mismatch
+---------------------------------------------------
+
+``make mismatch`` compares each of the ten mismatch samples at tt with its
+own draw, Cinj's vtail plate moved to vss. On the design of F24 the
+cancellation at 40 mV per tone ranged from -4.33 to 6.65 dB, and the worse
+of 40 and 10 mV from -10.09 to 4.91 dB, with five samples under 0 dB. The
+IIP3 without Cinj spread from 1118 to 3010 mV against 1649 mV nominal, and
+it rose with the sample's 12 dB vcont, so a sample with more gain has a
+less compressive cubic. The native cubic is the difference of the core's
+compressive part and the attenuator's expansive part, 2.7 and 1.7 times the
+sum at tt, so a small shift of either moves it by a large fraction.
+
+Two attempts moved the nominal design to a more compressive cubic. With
+the tail reference cut to 90 % (MPTD 21.6 um) and Cinj1 at 27.3 um, the
+extracted core gave 9.21, 3.55 and 0.49 dB at tt, ss and ff, and eight of
+the ten samples kept the injection at 0 dB or more (worst -1.36 dB at
+10 mV). But at ss the tail then ran at 1.05 mA, under what RL alone draws
+at vocm, so the pMOS sources turned off, the CMFB lost its range (output
+common mode 23 mV high, cmfb_pm failed) (``signoff sim signoff/vga.toml
+cmfb --corner ss``). RL lengthened by 10 % gave the CMFB its range back
+(29.8 dB of loop gain at ss), but the native cubic at tt fell to -77 uV,
+and the cancellation at tt was 1.9 dB and -0.2 dB at 10 mV per tone
+(``signoff sim signoff/vga.toml iip3 --corner tt --samples 0
+--schematic``, with diagnostic netlist edits). Neither was kept. The
+robustness over mismatch is open, and needs an attenuator whose own cubic
+is small against the core's, or a pMOS share that does not vanish at ss.
+
 2 Benches and tools
 ===================
 

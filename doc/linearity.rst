@@ -26,7 +26,7 @@ The shunt gates are held at the difference tone by MCD in vga_att, an
 nfet_01v8 capacitor of about 100 pF on vcont. Without it the gates followed
 mid's second-order signal through their own capacitance against the DAC's
 1 kohm, which turned the IM3's phase and made it depend on the user's DAC.
-With the bench's 1 kohm the control keeps about 1.5 MHz of bandwidth.
+With the bench's 1 kohm the control keeps about 1.7 MHz of bandwidth.
 
 The tail current comes from a constant-gm reference in vga_bias, so the
 pair's gm times RL, and with it the maximum gain, holds at the cold corner.

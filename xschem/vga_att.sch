@@ -99,4 +99,4 @@ C {devices/lab_pin.sym} 1400 -530 0 1 {name=l43 lab=vss}
 T {about 100 pF in inversion at the 12 dB point. Holds the shunt gates
 at the difference tone, which mid otherwise couples onto them through
 their capacitance against the DAC's resistance, turning the IM3's phase.
-With 1 kohm outside, the control still has about 1.5 MHz of bandwidth} 1440 -640 0 0 0.2 0.2 {}
+With 1 kohm outside, the control still has about 1.7 MHz of bandwidth} 1440 -640 0 0 0.2 0.2 {}

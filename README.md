@@ -3,9 +3,11 @@
 Echela is a linearised variable-gain amplifier hard macro on SKY130 for the
 linear receive path of a burst-mode PON receiver, between the TIA and the
 ADC. A source-follower attenuator with a split triode shunt sets the gain
-from the vcont pin, an AC-coupled nMOS cascode pair supplies it, and a
-squaring pair injects the input's second-order product into the tail gate
-through a MIM capacitor divider to cancel third-order intermodulation. The
+from the vcont pin, with a MOS capacitor holding the shunt gates, an
+AC-coupled nMOS cascode pair supplies it from a constant-gm tail
+reference, and a squaring pair injects the input's second-order product
+into the tail gate through a MIM capacitor divider to cancel third-order
+intermodulation. The
 macro powers down between bursts and is woken by a SystemVerilog sequencer.
 A Verilog-A model, tabulated per corner from the transistors, stands in for
 the macro in system simulation. The datasheet is `doc/datasheet.rst`.
@@ -68,13 +70,13 @@ and simulate no analog corner, so their place reads tt. The table is generated b
 | Injection never lowers IIP3 | at least 0 | 0.21547 | dB | ss | 0.21547 to 6.4233 | met |
 | Model IIP3 at 12 dB | at least 250 | 762.84 | mV | ff | 762.84 to 2518.6 | met |
 
-The specification sets the cancellation on the schematic. With every leaf
-from its schematic, vga_core included, it is 5.85 dB at tt
-(`signoff sim signoff/vga.toml iip3 --corner tt --samples 0 --schematic`),
-under the 6 dB that the row asks, while sign-off judges the row with the
-core extracted (6.42 dB). The core's schematic carries no wire estimates
-since its layout exists, and the tail node's 188 fF of wiring moves the
-cancellation by 0.5 dB. This stands in the pending list.
+The specification sets the cancellation on the schematic, and sign-off
+extracts every drawn leaf in `signoff/vga.toml`, so the row is judged a
+second time in `signoff/vga_schematic.toml`, with every leaf from its
+schematic at tt (`cancellation_schematic`). That configuration ends
+`SIGNOFF PASS`. The iip3 bench compares with the netlist without Cinj at
+40 and at 10 mV per tone, and `cancel_never_hurts` reads the worse of the
+two.
 
 The model rows come from the model bench, which builds the model's table
 from transistor runs at each corner and then simulates the model. The
@@ -119,13 +121,37 @@ configuration in `signoff/`, then the open rows):
 make check
 ```
 
-`make typical` took 6 minutes on 8 cores with the two-tone step at 50 ps,
-since its iip3 bench also runs the ten mismatch samples. `signoff` runs
-corners and mismatch samples side by side on every core. A whole `bash
-.ci/run` (`make check`) on a fresh clone took 15.6 minutes of wall time and
-82 minutes of CPU on 8 cores, most of it in the two-tone runs of the iip3
-and model benches and the model fault, so about 45 minutes can be expected
-on 2 cores.
+`signoff` runs corners and mismatch samples side by side on every core. A
+whole `bash .ci/run` (`make check`) on a fresh clone took CI_WALL minutes
+of wall time and CI_CPU minutes of CPU on 8 cores, against the plan's
+budget of 120 CPU-minutes, so about CI_TWO minutes can be expected on
+2 cores.
+
+The CPU time of each bench over the corners and samples that its rows name
+is given below, measured as the user and system time of `signoff sim
+signoff/vga.toml BENCH` (and of `signoff run` for the two small
+configurations) on 8 cores, one bench at a time, after the last design
+change. The model bench was timed by `make model` over its three corners,
+and its fault runs it once more at ff. The other two faults rerun the cmfb
+bench at every corner and the seq bench.
+
+| Bench or stage | Corners and samples | CPU (min) | Plan's budget (min) |
+|---|---|---|---|
+| iip3 | tt, ss, ff at 40 and 10 mV, ten samples at tt | 23.3 | 30 |
+| model | tt, ss, ff | 32.0 | 40 with its fault |
+| model fault (vocm_resistor) | ff | about 10.7 (a third of the model bench) | |
+| vga_schematic (iip3) | tt at 40 and 10 mV | 1.1 | 8 |
+| wake | tt, ss, ff | 1.4 | 10 |
+| ac | tt, ss, ff at three input common modes | 7.2 | 12 with the next five |
+| startup | tt, ss, ff | 2.5 | |
+| tran | tt, ss, ff | 0.6 | |
+| cmfb | tt, ss, ff | 0.4 | |
+| supply | tt, ss, ff | 0.2 | |
+| vga_core (DRC, LVS, extraction, core_gm) | tt, ss, ff | 0.2 | 12 |
+| flow | its own slow and fast Liberty corners | 1.1 | 5 with tests and seq |
+| seq | none | 0.03 | |
+| tests (pytest) | none | 0.1 | |
+| other faults (cmfb_swap, ready_early) | as their benches | 0.4 | 3 |
 
 Design-time runs that CI does not make are listed below.
 
@@ -133,7 +159,9 @@ Design-time runs that CI does not make are listed below.
 |---|---|---|
 | `make blocks` | block benches of each leaf among its real neighbours at tt, ss and ff | |
 | `make headroom` | Vds less Vdsat of every stacked device at the three corners | `doc/headroom.rst` |
-| `make linearity` | shunt symmetry, IM3 against tone level with and without Cinj at the three corners (about 15 minutes) | `doc/linearity.rst`, `doc/linearity.png` |
+| `make linearity` | shunt symmetry, IM3 against tone level with and without Cinj at the three corners (about 20 minutes) | `doc/linearity.rst`, `doc/linearity.png` |
+| `make budget` | IM3 of the attenuator, the core and the injection apart at 12 dB, at the three corners (about 4 minutes) | `doc/linearity.rst` section 6 |
+| `make mismatch` | the cancellation over the ten mismatch samples at tt, each against its own draws with Cinj's vtail plate on vss (about 10 minutes); it exits non-zero while its row is missed | `doc/failures.rst` F28 |
 | `make crossings` | block benches, wake-up and ac at the corner crossings | `doc/crossings.rst` |
 | `make layout-png` | the layout plot from the GDS | `doc/vga_core_layout.png` |
 | `make model` | the model bench at tt, ss and ff, writing each corner's table | `model/vga_tt.spice`, `model/vga_ss.spice`, `model/vga_ff.spice` |
@@ -155,5 +183,5 @@ The folders hold the following.
 | `benches/`  | ngspice decks of the whole amplifier and of the core, block benches in `blocks/` |
 | `echela/`   | measurement code: raw reader, two-tone intercept and IM3 parts, settling, wake, start-up, linearity, the model bench, the sequencer and flow benches |
 | `tests/`    | pytest tests of the measurement code and documents, the sequencer's testbenches in `seq/`, inputs in `cases/`, planted faults in `faults/` |
-| `signoff/`  | sign-off configurations, the locked limits and the pending list              |
+| `signoff/`  | sign-off configurations (`vga.toml`, `vga_core.toml`, `vga_schematic.toml`), the locked limits and the pending list |
 | `doc/`      | datasheet, design review, design failures, run records and plots             |
