@@ -109,7 +109,9 @@ CHARACTERISTICS = [
     ("bandwidth", "-3 dB bandwidth", "vcont 0, 250 fF per output"),
     ("iip3", "IIP3 per tone", "12 dB gain, 40 mV tones at 100 and 110 MHz"),
     ("iip3_mismatch", "IIP3 per tone, mismatch", "as IIP3, 10 fixed-seed samples"),
-    ("cancel_never_hurts", "IIP3 with Cinj over IIP3 without", "as IIP3"),
+    ("cancellation", "IIP3 with Cinj over IIP3 without", "as IIP3"),
+    ("cancellation_corners", "IIP3 with Cinj over IIP3 without", "as IIP3"),
+    ("cancel_never_hurts", "IIP3 with Cinj over IIP3 without, worse level", "40 and 10 mV tones"),
     ("power", "Supply power", "enabled, vcont 0"),
     ("powerdown", "Power-down supply current", "pwr_en low, reference included"),
     ("wakeup", "Wake-up time", "en to gain within 0.5 dB and CM within 20 mV"),
@@ -120,8 +122,8 @@ CHARACTERISTICS = [
     ("model_iip3", "Model IIP3 error", "model against transistors at 12 dB, magnitude"),
     ("model_iip3_own", "Model IIP3 per tone", "model at its own 12 dB point"),
 ]
-# limits shown where a figure serves more than one row
-LIMIT_TEXT = {"cancel_never_hurts": "at least 6 at tt, 0 at ss and ff"}
+# limits shown where a row is the project's own
+LIMIT_TEXT = {"cancellation_corners": "at least 6 (own row)", "cancel_never_hurts": "at least 0 (own row)"}
 
 
 def limits(config):
