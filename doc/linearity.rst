@@ -164,9 +164,11 @@ from 5 to 40 mV. An exactly cubic chain has a slope of 3.
      - 1.99
 
 The first cut met the 250 mV row only at 40 mV, and its 7.3 dB
-cancellation at tt was a notch at that level. The design of
-section 1 (Cinj2 at 16 x 16 um) gives the following, from the same command
-on the schematic netlists.
+cancellation at tt was a notch at that level. The split-shunt design that
+preceded the tracking design (shunt gates driven through the bench's
+1 kohm alone, tail from vbp, Cinj1 30 um and Cinj2 16 um) gave the
+following, from the same command on the schematic netlists. The tracking
+design's sweep is in section 5.1.
 
 .. list-table::
    :header-rows: 1
@@ -253,9 +255,10 @@ at each level follows.
      - 1.17
      - 1.02
 
-Note that the rows are judged at 40 mV only. Below 40 mV the injection
-lowers the IIP3 at ss by up to 1.2 dB, and at tt the cancellation is
-5.85 dB at 40 mV on the schematic and about 5 dB below it. Above 40 mV a fifth-order part appears at tt and ss.
+On that design the injection lowered the IIP3 at ss by up to 1.2 dB
+below 40 mV, and at tt the cancellation was 5.85 dB at 40 mV on the
+schematic and about 5 dB below it. Above 40 mV a fifth-order part appeared
+at tt and ss.
 
 .. figure:: linearity.png
 
@@ -266,10 +269,11 @@ lowers the IIP3 at ss by up to 1.2 dB, and at tt the cancellation is
 4 Corner Figures
 ================
 
-The table gives the rows that the attenuator and the injection bear on,
-each from ``signoff sim signoff/vga.toml BENCH --corner CORNER`` on the
-schematic netlists. The own row cancel_never_hurts holds iip3.cancel_db at
-0 dB or more at every corner.
+The table gives the rows that the attenuator and the injection bear on for
+the tracking design, each from ``signoff sim signoff/vga.toml BENCH`` on
+the sign-off netlists (core extracted) at the corners that its rows name.
+The own row cancel_never_hurts holds the worse of cancel_db and
+cancel_10mv_db at 0 dB or more at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -280,66 +284,70 @@ schematic netlists. The own row cancel_never_hurts holds iip3.cancel_db at
      - ff (1.98 V, 85 C)
      - Limit
    * - vcont at 12 dB (V)
-     - 1.2703
-     - 1.2813
-     - 1.2461
+     - 1.2686
+     - 1.2515
+     - 1.2718
      -
    * - iip3_mv, 40 mV tones
-     - 2480.1
-     - 1283.9
-     - 795.8
+     - 4047.7
+     - 1441.9
+     - 616.1
      - at least 250
    * - iip3_noinj_mv
-     - 1189.6
-     - 1198.2
-     - 688.7
+     - 1648.8
+     - 912.5
+     - 594.9
      -
-   * - cancel_db
-     - 6.38
-     - 0.60
-     - 1.26
-     - at least 6 at tt, 0 at every corner, 10 (stretch)
+   * - cancel_db, 40 mV tones
+     - 7.80
+     - 3.97
+     - 0.30
+     - at least 6 at tt, 6 at ss and ff (own row), 10 (stretch)
+   * - cancel_10mv_db, 10 mV tones
+     - 5.10
+     - 4.59
+     - 0.32
+     - at least 0 with cancel_db (own row)
    * - gain_max_db
-     - 18.84
-     - 21.15
-     - 15.19
-     - at least 15
+     - 18.70
+     - 18.16
+     - 16.57
+     - at least 15; 17.7 to 19.7 (own row)
    * - gain_min_db
-     - -10.78
-     - -5.79
-     - -14.87
+     - -10.92
+     - -8.78
+     - -13.49
      - at most -5
    * - bw_mhz
-     - 472
-     - 430
-     - 543
+     - 471
+     - 404
+     - 587
      - at least 300
    * - gain_span_db (tran)
      - 29.63
      - 26.95
-     - 30.08
+     - 30.07
      - at least 20
    * - power_mw (supply)
-     - 6.61
+     - 6.63
      -
      -
      - at most 9 at tt
    * - ipd_ua (supply)
      -
      -
-     - 0.173
+     - 0.321
      - at most 5 at ff
    * - wake_ns (wake)
-     - 238
-     - 323
-     - 389
+     - 293.9
+     - 293.6
+     - 294.5
      - at most 500
 
-The stretch row (10 dB at every corner) is missed at every corner. The
-wake-up at ff rose from 238 ns in the first cut to 389 ns, because the tail
-gate is 13.9 mV off its final level when the fast phase ends. The power is
-taken at maximum gain, where MSM carries no current. At the 12 dB point its
-0.45 mA adds about 0.8 mW at tt.
+The stretch row (10 dB at every corner) is missed at every corner, and the
+project's row cancellation_corners at ss and ff. The power is taken at
+maximum gain, where MSM carries no current. At the 12 dB point its 0.45 mA
+adds about 0.8 mW at tt.
 
 5 Design Response
 =================

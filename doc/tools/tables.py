@@ -37,7 +37,9 @@ SHORT = {
     "Least model IIP3 over the whole gain range, slow corner": "Model IIP3 over the gain range (stretch)",
     "Maximum gain over vcont with the input common mode at 1.2 and 1.4 V": "Maximum gain, input CM 1.2 and 1.4 V",
     "Minimum gain over vcont with the input common mode at 1.2 and 1.4 V": "Minimum gain, input CM 1.2 and 1.4 V",
-    "IIP3 at 12 dB gain over that of the netlist without Cinj, every corner": "Injection never lowers IIP3",
+    "IIP3 at 12 dB gain over that of the netlist without Cinj, the worse of 40 and 10 mV per tone, every corner": "Injection never lowers IIP3, 40 and 10 mV",
+    "IIP3 at 12 dB gain over that of the netlist without Cinj, 40 mV per tone, slow and fast corners": "Cancellation at ss and ff",
+    "Maximum gain over vcont inside a 2 dB window about the typical corner's, every corner": "Maximum gain window",
     "The model's own IIP3 at 12 dB gain, on its table from this corner": "Model IIP3 at 12 dB",
 }
 STATUS = {
