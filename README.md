@@ -125,7 +125,9 @@ configuration in `signoff/`, then the open rows):
 make check
 ```
 
-`signoff` runs corners and mismatch samples side by side on every core. A
+`make typical` took 6.0 minutes of wall time and 21 CPU-minutes on a fresh
+clone, since its iip3 bench also runs the ten mismatch samples. `signoff`
+runs corners and mismatch samples side by side on every core. A
 whole `bash .ci/run` (`make check`) on a fresh clone took 18.1 minutes
 of wall time and 94.9 minutes of CPU on 8 cores, against the plan's
 budget of 120 CPU-minutes, so about 50 minutes can be expected on
