@@ -15,7 +15,7 @@ BENCHES    := tran ac iip3 supply wake cmfb startup
 # signoff's command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl layout osdi model layout-png test check typical seq flow blocks headroom linearity budget mismatch crossings plots clean
+.PHONY: all setup netlist rtl layout osdi model layout-png test check typical seq flow blocks headroom linearity budget laws mismatch crossings plots clean
 
 all: setup netlist rtl layout osdi
 
@@ -133,6 +133,16 @@ budget: all
 	    cp build/signoff/vga.sim.budget/spec/budget/$$corner/budget.json build/budget/$$corner.json; \
 	done
 	$(PYTHON) -m echela.budget --tables build/budget > build/budget/tables.rst
+
+# first-order laws of the cancellation at 12 dB, outside CI
+laws: all
+	@mkdir -p build/laws
+	@for corner in $(CORNERS); do \
+	    echo "==== laws ($$corner, schematic)"; \
+	    $(SIGNOFF) sim signoff/vga.toml laws --corner $$corner --schematic -j 1 || exit 1; \
+	    cp build/signoff/vga.sim.laws/spec/laws/$$corner/laws.json build/laws/$$corner.json; \
+	done
+	$(PYTHON) -m echela.laws --tables build/laws > build/laws/tables.rst
 
 # the injection over the ten mismatch samples at tt, each against its own
 # draw with Cinj's vtail plates on vss, outside CI

@@ -1140,7 +1140,643 @@ native IM3 is under 10 uV at tt and ss, where section 6.2 gave up to
 131 uV before the gates were held, and 46 to 77 uV at ff, about a tenth
 of its in-phase part.
 
-7 Open Items
+7 First-Order Laws of the Cancellation
+======================================
+
+The laws bench measures the three first-order terms of section 9.1 of the
+Echela VGA Architecture on the design as it stands. At each corner it finds
+the 12 dB vcont with the iip3 bench's search (40 mV tones, Cinj in place)
+and runs the iip3 bench's two-tone deck (100 and 110 MHz) at 40 and 10 mV
+per tone on the following netlists:
+
+- the chain with and without Cinj, probed at g_p, g_n, sq and vtail, with
+  M3a's drain current saved;
+- the core alone without Cinj, driven at the chain's gate tones and DC as
+  in the budget bench (section 6);
+- the same, with each pMOS source of vga_load replaced by an ideal DC
+  current at its operating-point current and a linear resistor of its gds
+  to a node held at its drain's DC level, RL kept;
+- the same, with M1 and M2 draining into ideal sources held at the DC
+  level of cas_p and cas_n, and the cascodes' sources held at that level,
+  so that the pair's differential current is read with its tail in place.
+
+Five operating points at the 12 dB vcont give the devices' gm, Id, gmbs
+and gds: one as is, two with an ideal current of 2.5 % of the tail
+current taken from, or added to, the tail node, and two with vtail moved
+2 mV up or down by a source in series with Rbt. Device parameters need
+the schematic netlists. ``make laws`` runs
+``signoff sim signoff/vga.toml laws --corner CORNER --schematic -j 1`` at
+tt, ss and ff, two ngspice processes at a time, copies each corner's
+``laws.json`` to ``build/laws`` and writes the tables of this section into
+``build/laws/tables.rst``. It took 4 min 29 s of wall time and 7.6
+CPU-minutes, and is not part of CI. Every figure in this section is from
+that run.
+
+The inversion coefficient IC is taken from each device's gm/Id with the
+EKV law I = Is ln^2(1 + exp(u/2)), so that gm/Id = (1 - exp(-q)) / (q n UT)
+with q = sqrt(IC), n = 1 + gmbs/gm and UT at the corner's temperature.
+Velocity saturation at L = 0.15 um lowers gm/Id, so this estimate reads
+high in strong inversion. The same law gives the pair's cubic, the
+squaring pair's IM2 and d ln gm / d ln I at that IC, which the tables
+list as "EKV at IC".
+
+7.1 The Core's Part
+-------------------
+
+The core's IM3 at the output is split into the pair's, read at the held
+drains and referred to the output by the core's own gain, and the rest.
+The linear pMOS sources change the core's gain by under 1 %. The table
+gives the parts in uV at 40 mV per tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, part
+     - Lower, in phase
+     - Lower, quadrature
+     - Upper, in phase
+     - Upper, quadrature
+   * - tt, core alone
+     - -269.62
+     - 1.05
+     - -266.06
+     - 6.34
+   * - tt, core alone, pMOS sources linear
+     - -237.65
+     - -1.66
+     - -235.54
+     - 1.11
+   * - tt, pair alone, drains held
+     - -280.71
+     - 0.69
+     - -280.89
+     - 1.48
+   * - tt, rest (core less pair)
+     - 11.09
+     - 0.37
+     - 14.83
+     - 4.85
+   * - tt, pMOS sources (core less linear)
+     - -31.97
+     - 2.71
+     - -30.53
+     - 5.22
+   * - tt, cascodes and RL (linear less pair)
+     - 43.06
+     - -2.34
+     - 45.35
+     - -0.37
+   * - ss, core alone
+     - -467.38
+     - -4.32
+     - -460.25
+     - -2.41
+   * - ss, core alone, pMOS sources linear
+     - -467.98
+     - -3.43
+     - -462.66
+     - -2.74
+   * - ss, pair alone, drains held
+     - -546.37
+     - 2.71
+     - -546.68
+     - 4.52
+   * - ss, rest (core less pair)
+     - 79.00
+     - -7.04
+     - 86.43
+     - -6.93
+   * - ss, pMOS sources (core less linear)
+     - 0.60
+     - -0.89
+     - 2.41
+     - 0.33
+   * - ss, cascodes and RL (linear less pair)
+     - 78.39
+     - -6.15
+     - 84.02
+     - -7.26
+   * - ff, core alone
+     - -586.92
+     - 35.06
+     - -578.52
+     - 61.84
+   * - ff, core alone, pMOS sources linear
+     - -201.18
+     - 2.94
+     - -199.87
+     - 2.65
+   * - ff, pair alone, drains held
+     - -224.03
+     - 0.44
+     - -224.06
+     - 0.69
+   * - ff, rest (core less pair)
+     - -362.89
+     - 34.62
+     - -354.46
+     - 61.14
+   * - ff, pMOS sources (core less linear)
+     - -385.74
+     - 32.12
+     - -378.65
+     - 59.19
+   * - ff, cascodes and RL (linear less pair)
+     - 22.85
+     - 2.50
+     - 24.19
+     - 1.95
+
+The same parts at 10 mV per tone follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, part
+     - Lower, in phase
+     - Lower, quadrature
+     - Upper, in phase
+     - Upper, quadrature
+   * - tt, core alone
+     - -4.15
+     - 0.01
+     - -4.09
+     - 0.09
+   * - tt, core alone, pMOS sources linear
+     - -3.69
+     - -0.03
+     - -3.66
+     - 0.02
+   * - tt, pair alone, drains held
+     - -4.38
+     - 0.02
+     - -4.38
+     - 0.02
+   * - tt, rest (core less pair)
+     - 0.23
+     - -0.01
+     - 0.29
+     - 0.07
+   * - tt, pMOS sources (core less linear)
+     - -0.46
+     - 0.04
+     - -0.44
+     - 0.08
+   * - tt, cascodes and RL (linear less pair)
+     - 0.69
+     - -0.04
+     - 0.73
+     - -0.01
+   * - ss, core alone
+     - -7.31
+     - -0.07
+     - -7.19
+     - -0.04
+   * - ss, core alone, pMOS sources linear
+     - -7.32
+     - -0.06
+     - -7.23
+     - -0.04
+   * - ss, pair alone, drains held
+     - -8.58
+     - 0.06
+     - -8.58
+     - 0.07
+   * - ss, rest (core less pair)
+     - 1.27
+     - -0.13
+     - 1.39
+     - -0.11
+   * - ss, pMOS sources (core less linear)
+     - 0.01
+     - -0.02
+     - 0.04
+     - 0.00
+   * - ss, cascodes and RL (linear less pair)
+     - 1.26
+     - -0.11
+     - 1.35
+     - -0.11
+   * - ff, core alone
+     - -7.77
+     - 0.46
+     - -7.66
+     - 0.73
+   * - ff, core alone, pMOS sources linear
+     - -3.09
+     - 0.04
+     - -3.07
+     - 0.04
+   * - ff, pair alone, drains held
+     - -3.56
+     - 0.01
+     - -3.56
+     - 0.01
+   * - ff, rest (core less pair)
+     - -4.21
+     - 0.45
+     - -4.10
+     - 0.72
+   * - ff, pMOS sources (core less linear)
+     - -4.67
+     - 0.42
+     - -4.59
+     - 0.69
+   * - ff, cascodes and RL (linear less pair)
+     - 0.47
+     - 0.04
+     - 0.48
+     - 0.03
+
+The pair alone makes the core's cubic at tt and ss, where the cascodes and
+RL give back about 15 % of it. At ff the pMOS sources add -382 uV in phase, two
+thirds of the core's part, and most of its 35 to 62 uV of quadrature,
+because they reach triode at the swing peak. With them made linear, the
+core's part at ff is -200 uV, under tt's. The pair's part moves from
+-281 uV at tt to -547 uV at ss and -224 uV at ff. At 10 mV the pair's and
+the cascodes' parts follow the cube within 2 %, while the pMOS sources'
+part at ff is 0.77 of its 40 mV figure scaled by the cube, because triode
+at the swing peak grows faster than the cube.
+
+7.2 The Pair's Cubic
+--------------------
+
+The table gives the pair's operating point, and d ln gm / d ln I from the
+two operating points 5 % apart in tail current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail (mA)
+     - gm/Id (1/V)
+     - n
+     - IC
+     - Vgs - Vth (mV)
+     - 2 Id / gm (mV)
+     - d ln gm / d ln I
+     - EKV at IC
+   * - tt
+     - 1.919
+     - 17.03
+     - 1.140
+     - 2.51
+     - 36
+     - 117
+     - 0.792
+     - 0.705
+   * - ss
+     - 1.134
+     - 21.99
+     - 1.152
+     - 2.39
+     - 3
+     - 91
+     - 0.822
+     - 0.709
+   * - ff
+     - 2.869
+     - 12.76
+     - 1.126
+     - 3.71
+     - 77
+     - 157
+     - 0.744
+     - 0.664
+
+The gm exponent is 0.74 to 0.82, 0.08 to 0.11 above the EKV value at the
+estimated IC. BSIM4's threshold puts Vgs - Vth at only 3 to 77 mV, so the
+strong-inversion formula with Vov = Vgs - Vth does not apply to these
+devices, and the table below uses Vov = 2 Id / gm instead. The relative
+cubic a3 / a1 is 4/3 of the in-phase IM3 of the held current over its tone
+and the square of the gate tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Measured, 40 mV
+     - Measured, 10 mV
+     - -(gm/Id)^2 / 32
+     - Measured / square law
+     - EKV at IC
+     - Measured / EKV
+   * - tt
+     - -16.65
+     - -16.70
+     - -9.06
+     - 1.84
+     - -15.73
+     - 1.06
+   * - ss
+     - -29.26
+     - -29.46
+     - -15.11
+     - 1.94
+     - -26.47
+     - 1.11
+   * - ff
+     - -8.31
+     - -8.33
+     - -5.08
+     - 1.63
+     - -8.19
+     - 1.01
+
+The pair's cubic is 1.63 to 1.94 times the square law in gm/Id form, as
+section 9.1 of the Echela VGA Architecture expects for moderate inversion, and
+within 1 to 11 % of EKV at the estimated IC. The constant-gm reference
+holds the IC at 2.4 to 2.5 at tt and ss, so the cubic at ss follows
+(gm/Id)^2, which rises with 1/UT at -40 C: 1.76 times tt's cubic against
+1.67 times tt's (gm/Id)^2.
+
+7.3 The Squaring Pair's IM2
+---------------------------
+
+Under the core's differential drive the difference tone at sq is the
+squaring pair's own. R1 loads it with the share
+G R1 / (1 + G R1), G the sum of gm, gmbs and gds of M12 and M13, and
+R1 = V(sq) over their current. The table gives the difference tone over
+the product of the two gate tones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Id per device (uA)
+     - gm/Id (1/V)
+     - IC
+     - R1 share
+     - Core alone, 40 mV
+     - Core alone, 10 mV
+     - (gm/Id) / 8
+     - Measured / law with share
+     - EKV at IC
+     - Measured / EKV with share
+   * - tt
+     - 127.2
+     - 21.63
+     - 1.04
+     - 0.913
+     - 1.949
+     - 1.960
+     - 2.704
+     - 0.79
+     - 1.902
+     - 1.12
+   * - ss
+     - 111.2
+     - 26.25
+     - 1.28
+     - 0.926
+     - 2.284
+     - 2.302
+     - 3.281
+     - 0.75
+     - 2.223
+     - 1.11
+   * - ff
+     - 151.1
+     - 18.39
+     - 1.07
+     - 0.903
+     - 1.695
+     - 1.707
+     - 2.299
+     - 0.82
+     - 1.644
+     - 1.14
+
+The measured figure is 0.75 to 0.82 of the law with its current held,
+(gm/Id)_sq / 8 times R1's share. The squaring pair runs at IC 1.0 to 1.3, in moderate
+inversion, and the source-referred law carries 1/n from the body effect,
+so the weak-inversion form does not hold here. EKV at the estimated IC,
+(F''/F') / (8 n^2 UT) times R1's share, reads 11 to 14 % under the
+measured figure. As a second check the
+difference tone scales as the square of the tone level: the ratio at
+10 mV is within 0.8 % of that at 40 mV at every corner, and the sq
+spectrum at ff holds f1 + f2 at the level of the difference tone and 2 f1
+at half of it, as a pure square gives.
+
+In the chain, sq also follows the common mode of g_p and g_n at the
+difference tone, which comes from the attenuator through Cc. The table
+gives both over the tone product, and the core's own term plus the
+follower's gain times the common mode, over the chain's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, level
+     - Without Cinj
+     - With Cinj
+     - Gate common mode
+     - Follower gain
+     - Core alone and common mode / chain
+   * - tt, 40 mV
+     - 4.853
+     - 4.806
+     - 3.667
+     - 0.791
+     - 0.999
+   * - tt, 10 mV
+     - 4.903
+     - 4.856
+     - 3.721
+     - 0.791
+     - 1.000
+   * - ss, 40 mV
+     - 4.856
+     - 4.815
+     - 3.236
+     - 0.794
+     - 0.999
+   * - ss, 10 mV
+     - 4.909
+     - 4.865
+     - 3.286
+     - 0.794
+     - 1.000
+   * - ff, 40 mV
+     - 2.737
+     - 2.707
+     - 1.315
+     - 0.794
+     - 1.001
+   * - ff, 10 mV
+     - 2.747
+     - 2.717
+     - 1.310
+     - 0.794
+     - 1.000
+
+The two terms add up to the chain's figure within 0.1 %. The gates'
+common mode makes 60 % of the difference tone at sq at tt, 53 % at ss
+and 38 % at ff, so the injection today is driven mostly by the
+attenuator's even order and not by the squaring pair.
+
+7.4 The Tail's Response
+-----------------------
+
+The tail's response is d(I_tail)/I_tail per volt at vtail, from the
+2 mV steps at DC and from M3a's current at the difference tone in the
+two-tone runs (with Cinj less without), against (gm/Id)_3 of M3a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - (gm/Id)_3 (1/V)
+     - IC
+     - DC step (1/V)
+     - 10 MHz, 40 mV (1/V)
+     - Phase (deg)
+   * - tt
+     - 15.63
+     - 2.90
+     - 14.42
+     - 14.35
+     - -0.1
+   * - ss
+     - 19.88
+     - 2.89
+     - 18.78
+     - 18.72
+     - -0.2
+   * - ff
+     - 12.80
+     - 3.22
+     - 11.14
+     - 11.03
+     - -0.4
+
+The DC step and the difference tone agree within 1 % and are 0.87 to 0.95
+times (gm/Id)_3, because the tail node moves with the pair's current. The
+law holds within 13 %.
+
+7.5 Injection per Unit of Coupling
+----------------------------------
+
+The coupling c is vtail over sq at the difference tone with Cinj less the
+same without. J is the in-phase IM3 at the output with Cinj less without.
+"J from the laws" is Vout (d ln gm / d ln I) (gm/Id)_3 c V(sq) / 2, with
+Vout the output tone and V(sq) the difference tone at sq. "J from the tail
+current" takes the measured tail current at the difference tone in place
+of (gm/Id)_3 c V(sq).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, level
+     - c
+     - vtail / sq with Cinj
+     - J (uV)
+     - J from the laws (uV)
+     - J from the tail current (uV)
+     - J / c (uV)
+   * - tt, 40 mV
+     - 0.1559
+     - 0.1674
+     - 97.10
+     - 104.55
+     - 95.95
+     - 622.8
+   * - ss, 40 mV
+     - 0.1583
+     - 0.1692
+     - 176.35
+     - 155.65
+     - 146.52
+     - 1114.1
+   * - ff, 40 mV
+     - 0.1539
+     - 0.1611
+     - 47.97
+     - 71.47
+     - 61.53
+     - 311.6
+   * - tt, 10 mV
+     - 0.1559
+     - 0.1675
+     - 1.55
+     - 1.64
+     - 1.51
+     - 10.0
+   * - ss, 10 mV
+     - 0.1583
+     - 0.1693
+     - 2.79
+     - 2.45
+     - 2.30
+     - 17.6
+   * - ff, 10 mV
+     - 0.1540
+     - 0.1612
+     - 0.70
+     - 1.14
+     - 0.98
+     - 4.5
+
+The laws give J within 8 % at tt. At ss they give 12 % less than the
+measured J, and at ff 49 % more, of which the tail's response accounts
+for 16 % and the step from the tail current to the output the rest. So
+the pair's DC gm exponent does not carry the tail's modulation to the
+output at ss and ff, where the cascodes and load respond to it as well.
+J per unit of c is 623, 1114 and 312 uV at tt, ss and ff at 40 mV,
+against a c of 0.154 to 0.158 that holds within 3 % over the corners.
+
+The table gives the c that would cancel the core's part, with the native
+cubic taken as the core's (the attenuator's part cut to nothing), with the
+attenuator's part at a third of the core's of either sign, and with the
+pMOS sources made linear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, level
+     - Core alone (uV)
+     - c for the core
+     - c, attenuator at a third
+     - c for the core, pMOS sources linear
+   * - tt, 40 mV
+     - -267.84
+     - 0.430
+     - 0.287 to 0.573
+     - 0.380
+   * - ss, 40 mV
+     - -463.82
+     - 0.416
+     - 0.278 to 0.555
+     - 0.418
+   * - ff, 40 mV
+     - -582.72
+     - 1.870
+     - 1.247 to 2.493
+     - 0.643
+   * - tt, 10 mV
+     - -4.12
+     - 0.414
+     - 0.276 to 0.552
+     - 0.369
+   * - ss, 10 mV
+     - -7.25
+     - 0.411
+     - 0.274 to 0.548
+     - 0.412
+   * - ff, 10 mV
+     - -7.71
+     - 1.696
+     - 1.131 to 2.261
+     - 0.678
+
+With today's squaring pair and tail, the core's part needs c of 0.42 to
+0.43 at tt and ss, 2.6 to 2.8 times today's, and 1.9 at ff, beyond the divider's
+maximum of about 0.9. With the pMOS sources kept out of triode the fast
+corner needs 0.64, against 0.38 and 0.42 at tt and ss, so a fixed c leaves
+a spread of 1.7 in the injection over the core's part. That spread follows
+from J per unit of c, which falls 3.6 times from ss to ff while the pair's
+part at the output falls 2.4 times.
+
+8 Open Items
 ============
 
 The following are open.
