@@ -377,7 +377,9 @@ def main(argv=None):
     record = measure(args.levels)
     _, _, folder, _ = environment()
     (folder / "budget.json").write_text(json.dumps(record, indent=1))
-    for name, value in figures(record).items():
+    values = figures(record)
+    values["op_fallbacks"] = iip3.fallbacks()
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
 

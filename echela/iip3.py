@@ -14,12 +14,15 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
+from . import oplog
 from .raw import read_raw
 from .spectrum import two_tone
 
 ROOT = Path(__file__).resolve().parent.parent
+SURROUND = ROOT / "benches" / "surround.spice"
 TARGET_DB = 12.0
 TONES = (100e6, 110e6)
 TONE_PEAK = 0.040
@@ -33,9 +36,40 @@ PERIODS = 4
 STEP = 100e-12
 SEARCH_STEPS = 16
 
+# every ngspice log that this process has run
+LOGS = []
+LOGS_LOCK = threading.Lock()
+
 
 class BenchError(RuntimeError):
     """A simulation that did not give what the measurement needs."""
+
+
+def surround_defaults(path=SURROUND):
+    """{name: default} of the parameters that the bench surroundings set."""
+    found = {}
+    for line in re.findall(r"(?im)^\.param\s+(.*)$", Path(path).read_text()):
+        found.update(re.findall(r"(\w+)\s*=\s*(\S+)", line))
+    if not found:
+        raise BenchError(f"{Path(path).name} sets no parameter")
+    return found
+
+
+def swept(environment=None):
+    """{name: value} of the surround's parameters that sign-off sets, from SIGNOFF_<NAME>."""
+    environment = os.environ if environment is None else environment
+    values = {name: environment.get(f"SIGNOFF_{name.upper()}", "") for name in surround_defaults()}
+    return {name: value for name, value in values.items() if value.strip()}
+
+
+def parameter(name):
+    """A surround parameter as this run has it: sign-off's value, else the default."""
+    return swept().get(name, surround_defaults()[name])
+
+
+def restated():
+    """.param lines for the fixture's end, where they outlast the surround's defaults."""
+    return [f".param {name}={value}" for name, value in swept().items()]
 
 
 def bisection(supply, steps):
@@ -68,6 +102,9 @@ def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PE
         f'.include "{netlist}"',
         f'.include "{ROOT / "spice" / "vga.spice"}"',
         f'.include "{ROOT / "benches" / "fixture.spice"}"',
+        # ngspice keeps the last .param of a name, so the surround's defaults
+        # would hide a value swept in $SIGNOFF_HEADER unless it is given again.
+        *restated(),
         f"* two tones, {tone * 1e3:g} mV per tone differential peak",
         f"vsp1 sp sp_tone 0 sin(0 {half} {TONES[0]:g})",
         f"vsp2 sp_tone 0 sin({{vicm}} {half} {TONES[1]:g}) ac 0.5",
@@ -116,11 +153,23 @@ def run(folder, name, text):
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    with LOGS_LOCK:
+        LOGS.append(log)
     output = log.read_text(errors="replace")
     errors = [line for line in output.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {path.name}: {errors[:3] or done.returncode}")
     return output
+
+
+def fallbacks():
+    """Transient operating-point fallbacks over every ngspice log that this process ran."""
+    with LOGS_LOCK:
+        logs = list(LOGS)
+    try:
+        return oplog.count(logs)
+    except oplog.LogError as error:
+        raise BenchError(str(error)) from None
 
 
 def printed(output, name):
@@ -256,6 +305,8 @@ def main(argv=None):
             figures["cancel_10mv_db"] = cancellation(small.iip3, small_reference.iip3)
             levels[SMALL_TONE_PEAK] = (small.iip3, small_reference.iip3)
         figures["cancel_min_db"] = worst_cancellation(levels)
+
+    figures["op_fallbacks"] = fallbacks()
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

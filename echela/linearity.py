@@ -82,6 +82,7 @@ def main(argv=None):
     levels = sorted(args.levels)
     table = sweep(levels)
     values = figures(table, levels)
+    values["op_fallbacks"] = iip3.fallbacks()
     _, _, folder, _ = environment()
     record = {"levels_mv": levels, "settle_s": iip3.SETTLE, **table}
     (folder / "linearity.json").write_text(json.dumps(record, indent=1))

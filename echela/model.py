@@ -141,6 +141,7 @@ def sweep_deck(header, netlist, values):
         f'.include "{netlist}"',
         f'.include "{ROOT / "spice" / "vga.spice"}"',
         f'.include "{ROOT / "benches" / "fixture.spice"}"',
+        *iip3.restated(),
         "vsp sp 0 dc {vicm} ac 0.5",
         "vsn sn 0 dc {vicm} ac 0.5 180",
         "vpwr pwr_src 0 {vdd}",
@@ -279,7 +280,7 @@ def model_deck(table, corner, title, control, supply, tone=iip3.TONE_PEAK):
     lines = [
         title,
         f'.include "{table}"',
-        f".param vdd={supply:g} vicm=1.3 tone={tone:g}",
+        f".param vdd={supply:g} vicm={iip3.parameter('vicm')} tone={tone:g}",
         "vsup vdd 0 {vdd}",
         "vsp1 sp sp_tone 0 sin(0 {tone/2} 100e6)",
         "vsp2 sp_tone 0 sin({vicm} {tone/2} 110e6) ac 0.5",
@@ -394,6 +395,7 @@ def main(argv=None):
         "table_points": len(points),
         "table_fine_step_db": max(near),
         "range_vcont_v": span[int(np.argmin([r.iip3 for r in ranged]))],
+        "op_fallbacks": iip3.fallbacks(),
     }
     for point in points:
         print(f"table vcont={point.vcont:.4f} gain_db={db(abs(point.gain)):.3f} f3db_mhz={1e-6 / (2 * math.pi * point.tau):.1f} "

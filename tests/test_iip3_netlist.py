@@ -76,6 +76,7 @@ def bench(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(iip3, "search_point", lambda *args: (1.27, 12.0, Result(2.0)))
     monkeypatch.setattr(iip3, "fixed_point", lambda *args: calls.append(args) or Result(1.0))
+    monkeypatch.setattr(iip3, "fallbacks", lambda: 3)
     return calls
 
 
@@ -88,6 +89,7 @@ def test_comparison_only_without_a_seed(bench, monkeypatch, capsys, seed, compar
     assert ("cancel_min_db = 0\n" in printed) == compared
     assert len(bench) == 3 * int(compared)
     assert "iip3_mv = 2000" in printed
+    assert "op_fallbacks = 3\n" in printed
     if compared:
         assert sorted((call[3], call[5]) for call in bench) == [
             ("iip3_noinj", 0.04), ("iip3_small", 0.01), ("iip3_small_noinj", 0.01)]
