@@ -20,8 +20,8 @@ C {devices/iopin.sym} -720 -360 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -720 -320 0 0 {name=p9 lab=vss}
 T {Cascodes
 ------------------------} -80 -620 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 -400 0 1 {name=M4 L=0.15 W=50 nf=10 mult=1 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -400 0 0 {name=M5 L=0.15 W=50 nf=10 mult=1 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 -400 0 1 {name=M4 L=0.25 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -400 0 0 {name=M5 L=0.25 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -430 20 -480 {}
 N 380 -430 380 -480 {}
 N 60 -400 200 -400 {}
@@ -31,8 +31,9 @@ C {devices/lab_pin.sym} 380 -480 2 0 {name=l2 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 200 -400 3 0 {name=l3 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 -400 2 0 {name=l5 sig_type=std_logic lab=vss}
-T {current density of the vcas
-replica MNCS4, so Vgs tracks it} -320 -480 0 0 0.25 0.25 {}
+T {0.25 um for the output resistance that
+holds the fast corner's gain; vcas set
+for 0.1 V over Vdsat on M1 at ff} -320 -480 0 0 0.25 0.25 {}
 T {matches M4} 460 -480 0 0 0.25 0.25 {}
 N 20 -370 20 -350 {}
 N 20 -350 20 -330 {}
@@ -88,8 +89,8 @@ T {half of the tail, placed on the
 other side of the centre from M3a} 460 -60 0 0 0.25 0.25 {}
 T {Squaring pair
 ------------------------} 600 -460 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=M12 L=0.15 W=144 nf=36 mult=1 ad=20.88 as=22.04 pd=154.4 ps=163 nrd=0.002014 nrs=0.002014 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -300 0 1 {name=M13 L=0.15 W=144 nf=36 mult=1 ad=20.88 as=22.04 pd=154.4 ps=163 nrd=0.002014 nrs=0.002014 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=M12 L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.002014 nrs=0.002014 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -300 0 1 {name=M13 L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.002014 nrs=0.002014 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l17 sig_type=std_logic lab=g_p}
 C {devices/lab_pin.sym} 860 -300 2 0 {name=l18 sig_type=std_logic lab=g_n}
 C {devices/lab_pin.sym} 660 -300 2 0 {name=l19 sig_type=std_logic lab=vss}
@@ -104,7 +105,7 @@ N 820 -270 820 -240 {}
 N 660 -240 740 -240 {}
 N 740 -240 820 -240 {}
 C {devices/lab_pin.sym} 740 -240 1 0 {name=l22 sig_type=std_logic lab=sq}
-T {wide and in weak inversion,
-for the most IM2 current per
-volt of input} 600 -200 0 0 0.25 0.25 {}
+T {pair's length at a quarter of its
+current density, set by the tail-ratio
+sink in vga_inj, so gm/Id tracks the pair} 600 -200 0 0 0.25 0.25 {}
 T {matches M12} 880 -340 0 0 0.25 0.25 {}
