@@ -6,16 +6,15 @@
 # Sizes
 # ===========================================================================
 # Total W of a device is finger x fingers x units, as in xschem/vga_core.sch.
-#               finger  fingers  units
-set size(M4)  { 5       5        2 }
-set size(M5)  { 5       5        2 }
-set size(M1)  { 5       10       4 }
-set size(M2)  { 5       10       4 }
-set size(M3a) { 10      10       2 }
-set size(M3b) { 10      10       2 }
-set size(M12) { 4       18       2 }
-set size(M13) { 4       18       2 }
-set length    0.15
+#               finger  fingers  units  length
+set size(M4)  { 5       8        2      0.25 }
+set size(M5)  { 5       8        2      0.25 }
+set size(M1)  { 5       10       4      0.15 }
+set size(M2)  { 5       10       4      0.15 }
+set size(M3a) { 10      10       2      0.15 }
+set size(M3b) { 10      10       2      0.15 }
+set size(M12) { 5       10       2      0.15 }
+set size(M13) { 5       10       2      0.15 }
 
 # terminals: gate, even strips, odd strips
 set net(M4)   { vcas  cas_p  outn  }
@@ -48,7 +47,10 @@ set trunks {
 # ===========================================================================
 # Drawing rules
 # ===========================================================================
-set pitch      0.48
+# finger pitch of the generated cell at each gate length
+set pitch(0.15) 0.48
+set pitch(0.25) 0.54
+
 set unit_gap   0.5
 set row_gap    1.0
 set track      0.38
@@ -93,9 +95,9 @@ box values 0 0 0 0
 # ===========================================================================
 # The generator paints every cell at its own origin, so each unit is made
 # once and placed as a subcell.
-proc device {finger fingers} {
-    global length cells
-    set key "$finger/$fingers"
+proc device {finger fingers length} {
+    global cells
+    set key "$finger/$fingers/$length"
     if {![info exists cells($key)]} {
         set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
             w $finger l $length nf $fingers guard 0]
@@ -103,9 +105,9 @@ proc device {finger fingers} {
     return $cells($key)
 }
 
-proc unit_width {fingers} {
+proc unit_width {fingers length} {
     global pitch
-    return [expr {$fingers * $pitch + 0.29}]
+    return [expr {$fingers * $pitch($length) + 0.29}]
 }
 
 set y 0.0
@@ -116,12 +118,14 @@ foreach name $rows {
     if {$size($first) ne $size($second)} {
         error "$first and $second share a row and must be sized alike"
     }
-    lassign $size($first) finger fingers units
+    lassign $size($first) finger fingers units length
     set tracks [llength $gates]
     set reach [expr {$finger / 2.0 + 0.16 + ($tracks - 1) * ($track + $track_gap) + 0.32}]
     set yc [expr {$y + $reach}]
     set center($name) $yc
     set finger_of($name) $finger
+    set length_of($name) $length
+    set step $pitch($length)
 
     # unit order, mirrored about the centre
     set sequence {}
@@ -135,24 +139,24 @@ foreach name $rows {
             lappend sequence $second $first
         }
     }
-    set width [expr {[llength $sequence] * [unit_width $fingers] + ([llength $sequence] - 1) * $unit_gap}]
+    set width [expr {[llength $sequence] * [unit_width $fingers $length] + ([llength $sequence] - 1) * $unit_gap}]
     set x [expr {-$width / 2.0}]
     set span($name) [list $x [expr {-$x}]]
     set placed($name) {}
     foreach device $sequence {
-        set xc [expr {$x + [unit_width $fingers] / 2.0}]
-        getcell [device $finger $fingers] child 0 0 parent [um $xc] [um $yc]
+        set xc [expr {$x + [unit_width $fingers $length] / 2.0}]
+        getcell [device $finger $fingers $length] child 0 0 parent [um $xc] [um $yc]
         lappend placed($name) [list $device $xc $fingers]
-        set x [expr {$x + [unit_width $fingers] + $unit_gap}]
+        set x [expr {$x + [unit_width $fingers $length] + $unit_gap}]
     }
 
     # dummies at each end, every terminal on vss
-    set dummy [expr {$width / 2.0 + $unit_gap + [unit_width 2] / 2.0}]
+    set dummy [expr {$width / 2.0 + $unit_gap + [unit_width 2 $length] / 2.0}]
     set dummies($name) [list [expr {-$dummy}] $dummy]
     foreach xc $dummies($name) {
-        getcell [device $finger 2] child 0 0 parent [um $xc] [um $yc]
+        getcell [device $finger 2 $length] child 0 0 parent [um $xc] [um $yc]
     }
-    set right [expr {max($right, $dummy + [unit_width 2] / 2.0)}]
+    set right [expr {max($right, $dummy + [unit_width 2 $length] / 2.0)}]
 
     # channel buses over the strips
     set count [llength $buses]
@@ -173,7 +177,7 @@ foreach name $rows {
         lassign $net($device) gate even odd
         for {set strip 0} {$strip <= $fingers} {incr strip} {
             set signal [expr {$strip % 2 == 0 ? $even : $odd}]
-            set xs [expr {$xc + ($strip - $fingers / 2.0) * $pitch}]
+            set xs [expr {$xc + ($strip - $fingers / 2.0) * $step}]
             if {[info exists channel($name,$signal)]} {
                 lassign $channel($name,$signal) y0 y1
                 via1 $xs $y0 $y1
@@ -190,9 +194,9 @@ foreach name $rows {
         lappend jumpers($name,$gate) $xc
         foreach side {1 -1} {
             set parity [expr {$side == 1 ? 1 : 0}]
-            set first_finger [expr {$xc + ($parity - ($fingers - 1) / 2.0) * $pitch}]
+            set first_finger [expr {$xc + ($parity - ($fingers - 1) / 2.0) * $step}]
             set last [expr {$fingers - 1 - (($fingers - 1 - $parity) % 2)}]
-            set last_finger [expr {$xc + ($last - ($fingers - 1) / 2.0) * $pitch}]
+            set last_finger [expr {$xc + ($last - ($fingers - 1) / 2.0) * $step}]
             set s0 [expr {$first_finger - 0.145}]
             set s1 [expr {$last_finger + 0.145}]
             set y0 [expr {$yc + $side * $near}]
@@ -263,7 +267,7 @@ foreach name $rows {
         lassign $gate_track($name,-1,$far_net) t0 t1
         rect m2 [expr {[lindex $far_x 0] - 0.19}] $t0 [expr {$trunk_x + $gate_width / 2.0}] $t1
     } else {
-        set inner [expr {$right_dummy + [unit_width 2] / 2.0 + $edge_gap + $gate_width / 2.0}]
+        set inner [expr {$right_dummy + [unit_width 2 $length_of($name)] / 2.0 + $edge_gap + $gate_width / 2.0}]
         set trunk_of($name) [expr {-$inner}]
         foreach side {1 -1} {
             lassign $gate_track($name,$side,$gates) t0 t1
@@ -325,8 +329,9 @@ foreach name $rows {
     set y0 [expr {$yc - $finger / 2.0 - 0.39}]
     set y1 [expr {$yc + $finger / 2.0 + 0.39}]
     lassign $dummies($name) left_dummy right_dummy
-    set inner [expr {$right_dummy - [unit_width 2] / 2.0 + 0.03}]
-    set outer [expr {$right_dummy + [unit_width 2] / 2.0 + 0.6}]
+    set dummy_width [unit_width 2 $length_of($name)]
+    set inner [expr {$right_dummy - $dummy_width / 2.0 + 0.03}]
+    set outer [expr {$right_dummy + $dummy_width / 2.0 + 0.6}]
     foreach sign {-1 1} {
         rect m1 [expr {$sign * $inner}] $y0 [expr {$sign * $outer}] $y1
         rect m1 [expr {$sign * $outer}] [expr {$yc - 0.5}] [expr {$sign * $ring_x}] [expr {$yc + 0.5}]
@@ -334,7 +339,7 @@ foreach name $rows {
 }
 
 lassign $channel(tail,vss) y0 y1
-set reach_x [expr {[lindex $dummies(tail) 1] + [unit_width 2] / 2.0 + 0.6}]
+set reach_x [expr {[lindex $dummies(tail) 1] + [unit_width 2 $length_of(tail)] / 2.0 + 0.6}]
 rect m2 [expr {-$reach_x}] $y0 $reach_x $y1
 foreach x [list [expr {-$reach_x + 0.2}] [expr {$reach_x - 0.2}]] {
     via1 $x $y0 $y1
