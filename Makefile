@@ -122,6 +122,11 @@ linearity: all
 	    $(SIGNOFF) sim signoff/vga.toml linearity --corner $$corner --schematic || exit 1; \
 	    cp build/signoff/vga.sim.linearity/spec/linearity/$$corner/linearity.json build/linearity/$$corner.json; \
 	done
+	@for corner in $(CORNERS); do \
+	    echo "==== linearity at 100 and 103 MHz ($$corner, schematic)"; \
+	    $(SIGNOFF) sim signoff/vga.toml linearity_close --corner $$corner --schematic || exit 1; \
+	    cp build/signoff/vga.sim.linearity_close/spec/linearity_close/$$corner/linearity.json build/linearity/$${corner}_103.json; \
+	done
 	$(PYTHON) doc/tools/linearity_plot.py build/linearity doc/linearity.png
 
 # IM3 budget at 12 dB: attenuator, core and injection apart, outside CI

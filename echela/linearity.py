@@ -78,13 +78,21 @@ def figures(table, levels):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--levels", type=float, nargs="+", default=LEVELS_MV, help="tone levels in mV per tone")
+    parser.add_argument("--upper-mhz", type=float, help="upper tone in MHz, the lower staying at 100 MHz")
     args = parser.parse_args(argv)
     levels = sorted(args.levels)
+
+    # A closer tone pair moves the difference tone, which the injection path
+    # must pass as well as the 10 MHz one.
+    if args.upper_mhz is not None:
+        if not iip3.TONES[0] / 1e6 < args.upper_mhz < 2 * iip3.TONES[0] / 1e6:
+            raise BenchError(f"an upper tone of {args.upper_mhz:g} MHz is outside 100 to 200 MHz")
+        iip3.TONES = (iip3.TONES[0], args.upper_mhz * 1e6)
     table = sweep(levels)
     values = figures(table, levels)
     values["op_fallbacks"] = iip3.fallbacks()
     _, _, folder, _ = environment()
-    record = {"levels_mv": levels, "settle_s": iip3.SETTLE, **table}
+    record = {"levels_mv": levels, "settle_s": iip3.SETTLE, "tones_hz": list(iip3.TONES), **table}
     (folder / "linearity.json").write_text(json.dumps(record, indent=1))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

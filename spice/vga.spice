@@ -14,11 +14,11 @@ xcore  g_p g_n outp outn vcas vtail sq vdd vss          vga_core
 xload  outp outn cm_in vdd vss                          vga_load
 
 * linearisation
-xinj   sq vtail vtail_dc fast fast_b vdd vss            vga_inj
+xinj   sq vtail vtail_dc vtrep fast fast_b vdd vss      vga_inj
 
 * common-mode loop and bias
 xcmfb  outp outn vocm vbo pwr_en cm_out vdd vss         vga_cmfb
-xbias  iref pwr_en fast vbn vbg vcas vtail_dc vocm vbo fast_b vdd vss vga_bias
+xbias  iref pwr_en fast vbn vbg vcas vtail_dc vtrep vocm vbo fast_b vdd vss vga_bias
 
 * wire estimates between blocks
 cw_ap    a_p      vss  15f

@@ -41,3 +41,10 @@ def test_missing_level_fails():
     del table["points"]["noinj"][20]
     with pytest.raises(KeyError):
         figures(table, LEVELS)
+
+
+def test_upper_tone_outside_its_range_fails(monkeypatch):
+    from echela import linearity
+    from echela.iip3 import BenchError
+    with pytest.raises(BenchError, match="outside"):
+        linearity.main(["--upper-mhz", "250"])

@@ -40,16 +40,17 @@ C {devices/ipin.sym} -300 -640 0 0 {name=p5 lab=vcont}
 C {devices/ipin.sym} -300 -680 0 0 {name=p6 lab=vbn}
 C {devices/iopin.sym} -300 -720 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -300 -600 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -560 0 0 {name=MFP L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -560 0 0 {name=MFP L=0.15 W=25 nf=5 mult=1 ad=3.625 as=4.35 pd=26.45 ps=31.74 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -620 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -560 0 1 {name=l2 lab=vss}
-T {wide at low density: low output impedance against the shunt,
-and square-law common-mode IM2 that the held tail turns into expansion} 60 -620 0 0 0.2 0.2 {}
+T {narrow, in strong inversion: its compressive cubic offsets the shunt's
+expansive one, its common-mode IM2 stays small, and a_p sits low
+so that the shunt keeps its drive at vcont = vdd} 60 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -420 0 0 {name=MSP L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -420 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l4 lab=vss}
 T {long for output resistance, at the density of the vbn diode} 60 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MFN L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MFN L=0.15 W=25 nf=5 mult=1 ad=3.625 as=4.35 pd=26.45 ps=31.74 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l6 lab=vss}
 T {matches MFP} 60 -280 0 0 0.2 0.2 {}
@@ -57,24 +58,24 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MSN L=0.5 W=100 nf=10 mult=1 ad=
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l8 lab=vss}
 T {matches MSP} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MSHP L=0.15 W=600 nf=120 mult=1 ad=87 as=88.45 pd=634.8 ps=645.4 nrd=0.0004833 nrs=0.0004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MSHP L=0.15 W=500 nf=100 mult=1 ad=72.5 as=73.95 pd=529 ps=539.58 nrd=0.0004833 nrs=0.0004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l9 lab=vcont}
 C {devices/lab_pin.sym} -100 -420 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 420 -340 0 0 {name=l27 lab=mid}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l10 lab=vss}
-T {twice a single shunt, so the series pair
-keeps the on-resistance and the gain span} 440 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 2 1 {name=MSHN L=0.15 W=600 nf=120 mult=1 ad=87 as=88.45 pd=634.8 ps=645.4 nrd=0.0004833 nrs=0.0004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {the least that still gives -5 dB at ss, 1.62 V,
+with a 1.4 V input; smaller is more linear at 12 dB} 440 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 2 1 {name=MSHN L=0.15 W=500 nf=100 mult=1 ad=72.5 as=73.95 pd=529 ps=539.58 nrd=0.0004833 nrs=0.0004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l11 lab=vcont}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 lab=vss}
 T {matches MSHP} 660 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -280 0 0 {name=MSM L=0.5 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -280 0 0 {name=MSM L=0.5 W=360 nf=36 mult=1 ad=52.2 as=53.65 pd=370.44 ps=380.73 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -280 0 0 {name=l13 lab=vbn}
 C {devices/lab_pin.sym} 520 -280 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=l15 lab=vss}
-T {DC through both halves keeps each channel off Vds = 0; no more,
-because it lowers the followers' impedance at minimum gain.
-A copy of the sinks, so vbn opens it in power-down} 440 -160 0 0 0.2 0.2 {}
+T {about 2 mA through both halves near 12 dB keeps each channel
+well off Vds = 0 and cuts the shunt's expansive cubic; it draws
+nothing at maximum gain, where the shunt is off. vbn opens it in power-down} 440 -160 0 0 0.2 0.2 {}
 C {devices/capa.sym} 960 -560 0 0 {name=Cwap m=1 value=30f}
 C {devices/lab_pin.sym} 960 -590 0 1 {name=l16 lab=a_p}
 C {devices/lab_pin.sym} 960 -530 0 1 {name=l17 lab=vss}

@@ -16,6 +16,7 @@ C {devices/opin.sym} -600 60 0 0 {name=p4 lab=vbn}
 C {devices/opin.sym} -600 100 0 0 {name=p5 lab=vbg}
 C {devices/opin.sym} -600 140 0 0 {name=p6 lab=vcas}
 C {devices/opin.sym} -600 180 0 0 {name=p7 lab=vtail_dc}
+C {devices/opin.sym} -600 200 0 0 {name=p13 lab=vtrep}
 C {devices/opin.sym} -600 220 0 0 {name=p8 lab=vocm}
 C {devices/opin.sym} -600 260 0 0 {name=p9 lab=vbo}
 C {devices/opin.sym} -600 300 0 0 {name=p10 lab=fast_b}
@@ -192,37 +193,39 @@ T {25 uA, 1/40 of M4} 1540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MNCS4 L=0.15 W=1.25 nf=1 mult=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0.232 nrs=0.232 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 200 2 0 {name=l55 sig_type=std_logic lab=vss}
 T {1/40 replica of M4} 1540 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1520 290 0 0 {name=RCSX model=res_high_po W=1.41 L=85.64 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1520 290 0 0 {name=RCSX model=res_high_po W=1.41 L=112 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 320 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1500 290 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {puts the cascode source near
-0.5 V, above M1's Vdsat at ss} 1540 280 0 0 0.2 0.2 {}
+T {puts the cascode source where M1 keeps
+0.1 V over Vdsat at ff and 0.15 V at tt} 1540 280 0 0 0.2 0.2 {}
 
 N 1820 90 1820 130 {lab=vocm}
 N 1820 130 1820 170 {lab=vocm}
 N 1820 130 1940 130 {lab=vocm}
 N 1940 120 1940 130 {lab=vocm}
 N 1940 130 2020 130 {lab=vocm}
-N 1820 230 1820 290 {lab=oc_s}
+N 1820 230 1820 290 {lab=oc_t}
 C {devices/lab_pin.sym} 2020 130 2 0 {name=l58 sig_type=std_logic lab=vocm}
 C {sky130_fd_pr/res_high_po.sym} 1820 60 0 0 {name=RREP model=res_high_po W=1.41 L=129.06 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1800 60 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {a scaled copy of RL, so vocm
-is vdd less the load's drop} 1840 20 0 0 0.2 0.2 {}
+T {a scaled copy of RL: vocm is vdd less the
+load's drop at a fixed share of the tail} 1840 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 90 2 1 {name=COCM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 60 0 0 {name=l61 sig_type=std_logic lab=vdd}
 T {ties vocm to vdd at high
 frequency, as the load is} 1960 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MNOCC L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l62 sig_type=std_logic lab=vcn}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MNOC L=0.15 W=6.4 nf=1 mult=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0.045 nrs=0.045 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l62 sig_type=std_logic lab=vtrep}
 C {devices/lab_pin.sym} 1820 200 2 0 {name=l63 sig_type=std_logic lab=vss}
-T {matches MNREFC} 1840 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 320 0 0 {name=MNOC L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {the tail's density, so RL carries about
+0.7 of each side's current at every corner} 1840 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 320 0 0 {name=MNOCB L=0.5 W=7.5 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.0387 nrs=0.0387 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 320 0 0 {name=l64 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1820 350 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 320 2 0 {name=l66 sig_type=std_logic lab=vss}
-T {a copy of iref through RREP} 1840 310 0 0 0.2 0.2 {}
+T {in series, caps the drop near 0.8 V at ff
+so that the cascodes keep their headroom} 1840 310 0 0 0.2 0.2 {}
 
 T {OTA bias} 2160 -120 0 0 0.35 0.35 {}
 N 2220 90 2220 130 {lab=vbo}
@@ -548,7 +551,7 @@ C {devices/lab_wire.sym} 920 260 3 0 {name=l198 sig_type=std_logic lab=td_s}
 C {devices/lab_wire.sym} 1220 260 3 0 {name=l199 sig_type=std_logic lab=bg_x}
 C {devices/lab_wire.sym} 1220 365 3 0 {name=l200 sig_type=std_logic lab=bg_t}
 C {devices/lab_wire.sym} 1520 245 3 0 {name=l201 sig_type=std_logic lab=cs_x}
-C {devices/lab_wire.sym} 1820 260 3 0 {name=l202 sig_type=std_logic lab=oc_s}
+C {devices/lab_wire.sym} 1820 260 3 0 {name=l202 sig_type=std_logic lab=oc_t}
 C {devices/lab_wire.sym} 2220 260 3 0 {name=l203 sig_type=std_logic lab=bo_s}
 C {devices/lab_wire.sym} 20 1200 3 0 {name=l204 sig_type=std_logic lab=q_d}
 C {devices/lab_wire.sym} 420 1200 3 0 {name=l205 sig_type=std_logic lab=bgf_x}
@@ -624,3 +627,36 @@ C {devices/lab_pin.sym} 800 2070 2 0 {name=l332 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 920 2040 0 0 {name=CWBM m=1 value=20f}
 C {devices/lab_pin.sym} 920 2010 2 0 {name=l333 sig_type=std_logic lab=bm_a}
 C {devices/lab_pin.sym} 920 2070 2 0 {name=l334 sig_type=std_logic lab=vss}
+
+T {Tail replica for the squaring sink and vocm} 3560 -120 0 0 0.35 0.35 {}
+N 3620 90 3620 130 {lab=vtrep}
+N 3620 130 3620 170 {lab=vtrep}
+N 3580 320 3560 320 {lab=vtrep}
+N 3560 320 3560 130 {lab=vtrep}
+N 3560 130 3620 130 {lab=vtrep}
+N 3620 130 3700 130 {lab=vtrep}
+N 3620 230 3620 290 {lab=tr_s}
+C {devices/lab_pin.sym} 3700 130 2 0 {name=l301 sig_type=std_logic lab=vtrep}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 60 0 0 {name=MPTR L=0.5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3580 60 0 0 {name=l302 sig_type=std_logic lab=vbt}
+C {devices/lab_pin.sym} 3620 30 0 0 {name=l303 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 60 2 0 {name=l304 sig_type=std_logic lab=vdd}
+T {as MPTD, but without the fast buffer, so the
+sq sink does not follow vtail_dc's fast-phase step} 3640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=MNTRC L=0.5 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3580 200 0 0 {name=l305 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 3620 200 2 0 {name=l306 sig_type=std_logic lab=vss}
+T {matches MNTDC} 3640 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 320 0 0 {name=MNTR L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 350 0 0 {name=l307 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 320 2 0 {name=l308 sig_type=std_logic lab=vss}
+T {matches MNTD} 3640 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=MNPDTR L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 470 0 0 {name=l309 sig_type=std_logic lab=vtrep}
+C {devices/lab_pin.sym} 3580 500 0 0 {name=l310 sig_type=std_logic lab=pwr_off}
+C {devices/lab_pin.sym} 3620 530 0 0 {name=l311 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 500 2 0 {name=l312 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 3800 300 0 0 {name=CWTR m=1 value=30f}
+C {devices/lab_pin.sym} 3800 270 2 0 {name=l313 sig_type=std_logic lab=vtrep}
+C {devices/lab_pin.sym} 3800 330 2 0 {name=l314 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 3620 260 3 0 {name=l315 sig_type=std_logic lab=tr_s}

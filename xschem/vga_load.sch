@@ -41,18 +41,19 @@ T {sets the core's gain with the sources,
 and the output pole with the 250 fF load} -300 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -300 0 0 {name=MP1
 L=0.5
-W=120
-nf=24
+W=80
+nf=16
 mult=1
-ad=17.4 as=18.85
-pd=126.96 ps=137.54
+ad=11.6 as=13.05
+pd=84.64 ps=95.22
 nrd=0.002417 nrs=0.002417
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 140 -300 0 1 {name=l2 lab=vdd}
-T {long for high ro against RL, and wide so that Vdsat stays near 0.3 V
-at the fast corner, where the reference gives the tail about 1.5 times its current} 160 -360 0 0 0.2 0.2 {}
+T {long for high ro against RL; they carry a fixed share (about 0.3)
+of the tail because vocm follows the tail, so this width keeps
+Vdsat near 0.3 V at ff with less drain capacitance} 160 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 440 -300 0 0 {name=RLn
 W=1.41
 L=3.6
@@ -63,11 +64,11 @@ C {devices/lab_pin.sym} 420 -300 0 0 {name=l3 lab=vss}
 T {matches RLp} 360 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MP2
 L=0.5
-W=120
-nf=24
+W=80
+nf=16
 mult=1
-ad=17.4 as=18.85
-pd=126.96 ps=137.54
+ad=11.6 as=13.05
+pd=84.64 ps=95.22
 nrd=0.002417 nrs=0.002417
 sa=0 sb=0 sd=0
 model=pfet_01v8

@@ -30,7 +30,7 @@ vpwr  pwr_src 0    {vdd}
 rpwr  pwr_src pwr_en 1k
 vfst  fst_src 0    0
 rfst  fst_src fast 1k
-xbias iref pwr_en fast vbn vbg vcas vtail_dc vocm vbo fast_b vdd vss vga_bias
+xbias iref pwr_en fast vbn vbg vcas vtail_dc vtrep vocm vbo fast_b vdd vss vga_bias
 
 * AGC DAC through 1 kohm
 vcs   vcs    0     0
@@ -55,7 +55,7 @@ xcc   a_p a_n g_p g_n vbg fast fast_b vdd vss vga_cc
 * the core loads the coupling, with its own load, injection and CMFB
 xcore g_p g_n outp outn vcas vtail sq vdd vss vga_core
 xload outp outn vpg vdd vss vga_load
-xinj  sq vtail vtail_dc fast fast_b vdd vss vga_inj
+xinj  sq vtail vtail_dc vtrep fast fast_b vdd vss vga_inj
 xcmfb outp outn vocm vbo pwr_en vpg vdd vss vga_cmfb
 clp   outp   0     250f
 cln   outn   0     250f

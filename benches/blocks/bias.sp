@@ -32,12 +32,12 @@ rfast   fast_src fast    200
 vinp    inp     0   {vicm}
 vinn    inn     0   {vicm}
 vvc     vcont   0   0
-xbias   iref pwr_en fast vbn vbg vcas vtail_dc vocm vbo fast_b vdd 0 vga_bias
+xbias   iref pwr_en fast vbn vbg vcas vtail_dc vtrep vocm vbo fast_b vdd 0 vga_bias
 xatt    inp inn a_p a_n vcont vbn vdd_a 0                         vga_att
 xcc     a_p a_n g_p g_n vbg fast fast_b vddx 0                    vga_cc
 xcore   g_p g_n outp outn vcas vtail sq vdd_c 0                   vga_core
 xload   outp outn vpg vdd_l 0                                     vga_load
-xinj    sq vtail vtail_dc fast fast_b vddx 0                      vga_inj
+xinj    sq vtail vtail_dc vtrep fast fast_b vddx 0                      vga_inj
 xcmfb   outp outn vocm vbo pwr_en vpg vdd_m 0                     vga_cmfb
 clp     outp    0   250f
 cln     outn    0   250f

@@ -30,9 +30,9 @@ xcc    a_p a_n g_p g_n vbg fast fast_b vdd 0                     vga_cc
 xatt   inp inn a_p a_n vcont vbn vdd 0                           vga_att
 xcore  g_p g_n outp outn vcas vtail sq vdd 0                     vga_core
 xload  outp outn vpg vdd 0                                       vga_load
-xinj   sq vtail vtail_dc fast fast_b vdd 0                       vga_inj
+xinj   sq vtail vtail_dc vtrep fast fast_b vdd 0                       vga_inj
 xcmfb  outp outn vocm vbo pwr_en vpg vdd 0                       vga_cmfb
-xbias  iref pwr_en fast vbn vbg vcas vtail_dc vocm vbo fast_b vdd 0 vga_bias
+xbias  iref pwr_en fast vbn vbg vcas vtail_dc vtrep vocm vbo fast_b vdd 0 vga_bias
 clp    outp     0   250f
 cln    outn     0   250f
 

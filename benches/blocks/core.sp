@@ -45,9 +45,9 @@ Rsn     sn2     a_n     100
 Xcc     a_p a_n g_p g_n vbg fast fast_b vdd vss             vga_cc
 Xcore   g_p g_n outp outn vcas vtail sq vdd vss             vga_core
 Xload   outp outn vpg vdd vss                               vga_load
-Xinj    sq vtail vtail_dc fast fast_b vdd vss               vga_inj
+Xinj    sq vtail vtail_dc vtrep fast fast_b vdd vss               vga_inj
 Xcmfb   outp outn vocm vbo pwr_en vpg vdd vss               vga_cmfb
-Xbias   iref pwr_en fast vbn vbg vcas vtail_dc vocm vbo fast_b vdd vss vga_bias
+Xbias   iref pwr_en fast vbn vbg vcas vtail_dc vtrep vocm vbo fast_b vdd vss vga_bias
 Clp     outp    0   250f
 Cln     outn    0   250f
 
