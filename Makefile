@@ -177,10 +177,10 @@ plots: all
 	$(PYTHON) doc/tools/tables.py offset $(PLOTRUNS) --into doc/datasheet.rst
 
 # block benches at the corner crossings, outside CI
-CROSSINGS  := ff_low_supply ss_low_passives ff_high_passives
+CROSSINGS  := ff_low_supply ss_low_passives ff_high_passives ss_high_supply ff_low_supply_cold
 
 crossings: all
-	@for bench in att cc core bias cmfb wake ac; do for corner in $(CROSSINGS); do \
+	@for bench in att cc core bias cmfb wake ac iip3; do for corner in $(CROSSINGS); do \
 	    echo "==== $$bench ($$corner, schematic)"; \
 	    $(SIGNOFF) sim doc/crossings/crossings.toml $$bench --corner $$corner --schematic || exit 1; \
 	done; done

@@ -361,6 +361,106 @@ and the cancellation at tt was 1.9 dB and -0.2 dB at 10 mV per tone
 robustness over mismatch is open, and needs an attenuator whose own cubic
 is small against the core's, or a pMOS share that does not vanish at ss.
 
+F29 The tail's spread left the fast corner's cubic in the cascodes
+------------------------------------------------------------------
+
+As the first attempt at the cancellation by construction, the output
+common-mode reference was made to follow the tail (MNOC mirrors the tail
+reference into RREP, so RL carries about 0.7 of each side's current at
+every corner), the cascodes went from 50/0.15 to 80/0.25 um for output
+resistance, and the pMOS sources from 120/0.5 to 80/0.5 um. The maximum
+gain came to 19.67, 18.69 and 18.34 dB at tt, ss and ff on the schematic
+(``signoff sim signoff/vga.toml ac --corner tt,ss,ff --schematic``, on
+edited netlists), inside the 2 dB window. The fast corner had lost about
+3 dB to M1 and the 0.15 um cascodes, whose intrinsic gain there was 5.5 and
+7. The IM3 budget (``echela.budget`` on the same netlists) then gave an
+injection of 116, 194 and 47 uV against a native cubic of +38, -225 and
+-222 uV at tt, ss and ff (40 mV per tone, in phase). At tt the attenuator's
+part (+236 uV) cancelled the core's (-232 uV), and at ff the laws bench
+(``echela.laws``) put 114 uV of the core's 272 uV in the cascodes and M1,
+with the outputs at 0.93 V. Not kept as it was. The drop was capped next
+(MNOCB, a series sink from vbn, holds it near 0.8 V at ff), vcas was
+raised by 30 mV, and the fast corner's core part fell to 153 uV, all of it
+the pair's.
+
+F30 The squaring pair at the pair's density tracked ss and ff, not tt
+---------------------------------------------------------------------
+
+The second attempt gave the squaring pair a sink from the tail reference
+(MSQ, an eighth of the tail, so M12 and M13 at 100/0.15 run at a quarter
+of the pair's current density) with R1 raised to about 15 kohm, and a
+coupling of 0.29 to 0.40 (one 30 um Cinj unit against two or one Cdiv
+units). The injection per unit of coupling over the core's cubic came to
+3.0, 2.4 and 2.4 at tt, ss and ff, so the injection followed the pair at
+ss and ff within 2 %. At tt, however, the attenuator's expansive part was
+0.85 of the core's, so the native cubic was about zero and the injection
+could only hurt there. In the attenuator the narrow followers' compressive
+cubic offsets the shunt's expansive one. Three times the shunt sink's
+current cut the attenuator's part at tt by 21 %, a shunt of 400 um per
+half by 36 % (with 50 um followers its minimum gain was -4.5 dB at ss and
+a 1.4 V input, so not kept), and followers of 35 um instead of 100 um to 0.23 of the core's
+(``echela.budget`` at tt on edited netlists).
+
+F31 No follower width and coupling held 6 dB at every corner
+-----------------------------------------------------------
+
+The third attempt scanned the followers' width with the coupling, on the
+iip3 bench at tt, ss and ff on the schematic (``signoff sim
+signoff/vga.toml iip3 --corner tt,ss,ff --schematic``, edited netlists).
+The cancellation at 40 mV per tone was as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Followers (um)
+     - Coupling
+     - tt (dB)
+     - ss (dB)
+     - ff (dB)
+   * - 35
+     - 0.57
+     - 3.41
+     - 6.92
+     - 5.81
+   * - 30
+     - 0.78
+     - 2.82
+     - 9.51
+     - 7.09
+   * - 25
+     - 0.78
+     - 8.64
+     - 7.28
+     - 4.38
+
+The attenuator's part changes sign between tt and the other two corners
+(+0.09, -0.41 and -0.63 of the core's at 25 um), so the native cubic over
+the core's is 1.03 at tt and 1.35 to 1.58 at ss and ff, while the injection
+per unit of coupling over the core's cubic is 1.49, 1.45 and 1.31. From the
+budget's complex parts no coupling between 0.5 and 0.85 gives 6 dB at all
+three corners with any of the three widths. The 25 um followers were kept,
+because they hold the typical corner's cancellation, which the
+specification sets, with the most margin, and the attenuator's part is then
+of the core's sign at every corner, so the native cubic is no longer a
+small difference. cancellation_corners stays pending at ff.
+
+F32 The larger Cinj kicked the tail gate at wake-up
+---------------------------------------------------
+
+With four 30 um Cinj units (7.4 pF) the wake bench at ss gave 1195 ns
+(``signoff sim signoff/vga.toml wake --corner ss --schematic``). The gates
+reach their level late in the fast phase, sq follows them by 0.3 V, and
+Cinj carries that step onto vtail and into vtail_dc's buffer. When fast
+opened, vtail was 27 mV above its final value, and the squaring sink,
+whose gate was then on vtail_dc, stepped sq again as vtail_dc left its
+fast-phase level. A wider switch (300 um) alone gave 976 ns, and Rbt at
+100 kohm with it 620 ns. The sink's gate now comes from its own replica
+vtrep (MPTR, MNTRC and MNTR in vga_bias, with no fast buffer), Msw is 300
+um with a 180 um dummy, and Rbt is 50 kohm, which puts the coupling corner
+near 0.35 MHz. The same bench then gave 291 ns at ss and 296 ns at tt and
+ff. The shorter Rbt turns the injection by a few degrees at the difference
+tone and cost about 1 dB of cancellation at ss and 0.4 dB at ff.
+
 2 Benches and tools
 ===================
 

@@ -42,13 +42,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -130 -40 1 0 {name=Cinj4 model=cap_mim_m3_1 W=
 N -160 -220 -160 -40 {lab=sq}
 N -100 -220 -100 -40 {lab=vtail}
 T {bottom plates on sq; four units against Cdiv1 and M3's gate
-give a coupling of about 0.78, set by the budget bench so that
-the injection meets the native cubic at tt and ss} -250 -270 0 0 0.25 0.25 {}
+give a coupling of about 0.83, set from the budget bench's parts
+for the most cancellation at ss and ff that keeps tt's} -250 -270 0 0 0.25 0.25 {}
 N -100 -100 -40 -100 {lab=vtail}
 N -40 -100 20 -100 {lab=vtail}
 N 20 -100 80 -100 {lab=vtail}
 N 80 -100 200 -100 {lab=vtail}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -40 -70 0 0 {name=Cdiv1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -40 -70 0 0 {name=Cdiv1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -40 -40 0 0 {name=l3 lab=vss}
 T {divider with Cinj, and holds the tail gate at the
 difference tone when the injection is removed} -80 -10 0 0 0.25 0.25 {}

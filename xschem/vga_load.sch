@@ -32,7 +32,7 @@ C {devices/iopin.sym} -120 -460 2 0 {name=p5 lab=vss}
 N -120 -400 0 -400 {lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=RLp
 W=1.41
-L=3.6
+L=3.35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -41,11 +41,11 @@ T {sets the core's gain with the sources,
 and the output pole with the 250 fF load} -300 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -300 0 0 {name=MP1
 L=0.5
-W=80
-nf=16
+W=70
+nf=14
 mult=1
-ad=11.6 as=13.05
-pd=84.64 ps=95.22
+ad=10.15 as=11.6
+pd=74.06 ps=84.64
 nrd=0.002417 nrs=0.002417
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -56,7 +56,7 @@ of the tail because vocm follows the tail, so this width keeps
 Vdsat near 0.3 V at ff with less drain capacitance} 160 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 440 -300 0 0 {name=RLn
 W=1.41
-L=3.6
+L=3.35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -64,11 +64,11 @@ C {devices/lab_pin.sym} 420 -300 0 0 {name=l3 lab=vss}
 T {matches RLp} 360 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MP2
 L=0.5
-W=80
-nf=16
+W=70
+nf=14
 mult=1
-ad=11.6 as=13.05
-pd=84.64 ps=95.22
+ad=10.15 as=11.6
+pd=74.06 ps=84.64
 nrd=0.002417 nrs=0.002417
 sa=0 sb=0 sd=0
 model=pfet_01v8
