@@ -360,7 +360,7 @@ the runs and rows P1 to P5 from the reading of the plan.
      - serious
      - A DC plan for the tail range before any size changes.
      - the DC plan in doc/; headroom bench at ff, 1.98 and 1.62 V
-     - fixed: the tail range is recorded in the headroom record (section 3); pMOS Vdsat 0.325 V at ff, over the 0.3 V aimed at, and 31 uA of pMOS current at ss, about 38 mV of CMFB range
+     - fixed: vocm follows the tail with a cap from iref (MNOC on vtrep, MNOCB on vbn), so the pMOS sources carry 0.17 to 0.33 of each side's current and keep 0.24 V or more over Vdsat at the swing peak, with 116 to 550 mV of CMFB range (headroom record, section 3)
    * - P2
      - With the shunt's gate at vdd the floor is -3.39 dB at a 1.4 V input. A 1 dB common-mode rule down to the floor ties the 1.3 V case to it, and an output stage under the rail costs 3 to 4.4 dB more.
      - serious
@@ -372,7 +372,7 @@ the runs and rows P1 to P5 from the reading of the plan.
      - serious
      - The gain stage's spread first, then the divider or M3's gm scaled by a replica of the shunt's overdrive, or by a PTAT current.
      - cancellation_corners
-     - partly fixed: the gain stage's spread was taken first (constant-gm tail); the injection was not scaled by a replica, and the cancellation at ss and ff stays open
+     - superseded: the squaring pair now runs at a fixed quarter of the pair's current density from the tail replica (E1), and the cancellation at ss and ff stays open
    * - P4
      - At the 12 dB vcont the shunt's gate must be within 5 mV for 0.5 dB, a 1 MHz control takes about 0.9 us from 0 V, and the shunt's sink current moving into the followers steps a_p and a_n by 12 to 20 mV, which Cc passes onto g. The wake bench runs at vcont 0 only.
      - serious
@@ -415,3 +415,115 @@ the runs and rows P1 to P5 from the reading of the plan.
      - The README gives the CI time of each bench.
      - CI time in the README
      - fixed: the README's table of CPU time per bench, and the clean-clone CI run of 94.9 CPU-minutes
+
+5 Review of the tracking design
+===============================
+
+The tracking design was run again on a clean clone, its IIP3 was measured
+again with an independent two-tone script, and the design was run on other
+tone pairs and levels, corner crossings, DAC resistances, input common
+modes, mismatch draws and wake-up cases. One further reviewer read the
+plan's section 9. The table lists those findings. Rows E1 to E9 come from
+the runs, rows S1 to S5 from the reading of the plan, and R1 from the work
+on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run or test
+     - Status
+   * - E1
+     - With the core extracted the cancellation was 7.80, 3.97 and 0.30 dB at tt, ss and ff, and the injection over the native cubic 1.06, 0.70 and 0.07 (schematic budget). At ff the core's part was 2.2 times tt's while the injection fell to half.
+     - serious
+     - The cubic made by the pair alone (DC plan), the squaring pair and the tail at fixed ratios of current density to the pair from the reference, the attenuator's part cut.
+     - tracking table (make budget); cancellation_corners
+     - partly fixed: 9.45, 5.55 and 3.43 dB extracted; the injection over the core's part per unit of coupling is 1.48, 1.44 and 1.34, but the injection over native is 1.02, 0.79 and 0.59 because the attenuator's part is 0.21 to 0.81 of the core's (linearity record, section 8); cancellation_corners, tracking_table and attenuator_share pending
+   * - E2
+     - At ss, 1.98 V, -40 C, high passives the injection lowered the IIP3 from 1734 to 988 mV (-4.89 dB at 40 mV, -3.97 dB at 10 mV), with a maximum gain of 19.94 dB.
+     - serious
+     - As E1, and the maximum gain held over the supply.
+     - the crossings record with the iip3 bench at every crossing
+     - fixed for the cancellation: 3.18 dB at 40 mV and 3.17 dB at 10 mV there, and 2.5 to 6.6 dB at every crossing (crossings record, section 3); the maximum gain there is 20.26 dB on the schematic, over the 2 dB window that the sign-off corners hold
+   * - E3
+     - The tail's spread landed in the pMOS sources: 31 uA each at ss (38 mV of CMFB range) and 40 mV over Vdsat at the 12 dB swing peak at ff.
+     - serious
+     - A vocm drop that follows the tail, with a limit for the nMOS stack.
+     - headroom record at the swing peak, CMFB range per corner
+     - fixed: see P1; every stacked device keeps 0.14 V or more at the swing peak at tt, ss, ff and at ff, 1.62 V and ss, 1.98 V
+   * - E4
+     - The datasheet gave the supply power at tt only; it is 4.57 mW at ss and 9.48 mW at ff.
+     - moderate
+     - Power and current at every corner.
+     - datasheet table from the supply bench
+     - fixed: datasheet section 3.4
+   * - E5
+     - MCD (3000/4 um, 12000 um2) ties the AGC loop's bandwidth to the user's DAC: 1.7 MHz with 1 kohm, 0.17 MHz with 10 kohm.
+     - moderate
+     - vga_ctl's driver and a gate capacitor sized from a sweep.
+     - law bench step rows (later work)
+     - open, later work (vga_ctl); the datasheet (section 5.1) states the control bandwidth against the DAC's resistance
+   * - E6
+     - In the signed CI run every operating point of the iip3 bench at ss and the model bench's ss points fell back to a transient operating point after gmin and source stepping failed, and no bench said so.
+     - moderate
+     - Find the cause; every bench prints its count of fallbacks.
+     - op_fallbacks printed by every bench (echela/oplog.py, tests/test_oplog.py)
+     - partly fixed: the count is printed; the cause is the vcn and vbp loop of vga_bias (XMNTURNC on vcn), which defeats gmin stepping, with source stepping stalling at -40 C while the bias is off; the fallback agrees with a converged point within 8 uV; the circuit change is open (op_convergence)
+   * - E7
+     - At tt the cancellation fell from 7.78 dB at 100/110 MHz to 6.12 dB at 100/103 MHz, with the two sidebands 4 to 10 dB apart.
+     - moderate
+     - The injection path flat over the difference tone.
+     - a second tone spacing in the linearity record
+     - recorded: CLOSE_E7; injection_flatness pending
+   * - E8
+     - ``signoff sim signoff/vga.toml iip3 --at vicm=1.22,1.38`` ran at 1.3 V, because surround.spice's ``.param vicm=1.3`` came after the header's value, and nothing warned.
+     - moderate
+     - The command benches repeat the swept surround parameters after the fixture.
+     - tests/test_swept.py runs ngspice on written decks with a swept vicm
+     - fixed: the same run moves the 12 dB vcont by 0.157 V for 0.16 V of vicm
+   * - E9
+     - Draws of another seed at tt gave -0.14 dB at 40 mV and -3.32 dB at 10 mV on one sample, and two draws at ss kept only 1.77 and 2.39 dB.
+     - serious
+     - As E1.
+     - the mismatch record (make mismatch)
+     - fixed: every one of the ten samples at tt keeps 6.45 dB or more at the worse of 40 and 10 mV, with each sample's own draws (make mismatch, linearity record section 8.4)
+   * - S1
+     - A vocm drop that follows the tail also follows vdd: 0.81 V of output common mode at ff, 1.62 V with a 2.87 mA tail, where M1 and the cascode need about 1.0 V.
+     - serious
+     - A limit on the drop for the nMOS stack; headroom at both supply ends.
+     - headroom record at the ff, 1.62 V and ss, 1.98 V crossings
+     - fixed: the tail is 1.84 mA at ff, 1.62 V, and MNOCB caps the drop near 0.8 V at ff, 1.98 V; the output common mode is 0.99 to 1.32 V over the corners and both crossings
+   * - S2
+     - A tail in strong inversion needs 1.8 to 1.9 V of stack at ff against 1.62 V.
+     - serious
+     - The tail at the pair's own current density and length.
+     - headroom record
+     - fixed: M3 runs at the pair's density and length (0.14 V over Vdsat at ff)
+   * - S3
+     - The pair sits at an inversion coefficient of 1 to 7, where a square-law check cannot pass.
+     - serious
+     - Laws in gm/Id form; only the injection-over-native table gates.
+     - the laws bench (linearity record, section 7)
+     - fixed: the laws are recorded in gm/Id form with EKV inversion coefficients
+   * - S4
+     - A squaring pair in strong inversion leaves too little injection, and its current V(sq)/R1 follows neither the reference nor the pair.
+     - serious
+     - The squaring pair at a fixed density ratio from the reference, the injection budgeted per unit of coupling.
+     - tracking table
+     - fixed: MSQ sets the squaring pair at a quarter of the pair's density; J per unit of coupling is recorded (linearity record, sections 7.5 and 8.2); the coupling is 0.8
+   * - S5
+     - A 0.3 mW driver cannot hold the gates at twice the tone frequency, and MCD cannot be slewed in 100 ns.
+     - serious
+     - vga_ctl's driver with a gate capacitor from a sweep, and a step rule.
+     - law bench step rows
+     - open, later work (vga_ctl)
+   * - R1
+     - With four 30 um Cinj units the wake bench at ss gave 1195 ns, because sq's step at wake-up reached vtail through the large Cinj and the squaring sink followed vtail_dc's fast-phase level.
+     - serious
+     - The sink's gate on its own replica vtrep, a wider fast switch on vtail and Rbt at 50 kohm.
+     - wakeup at ss
+     - fixed: 291 ns at ss (failure note F32)

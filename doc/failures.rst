@@ -402,7 +402,7 @@ a 1.4 V input, so not kept), and followers of 35 um instead of 100 um to 0.23 of
 (``echela.budget`` at tt on edited netlists).
 
 F31 No follower width and coupling held 6 dB at every corner
------------------------------------------------------------
+------------------------------------------------------------
 
 The third attempt scanned the followers' width with the coupling, on the
 iip3 bench at tt, ss and ff on the schematic (``signoff sim
@@ -442,7 +442,14 @@ three corners with any of the three widths. The 25 um followers were kept,
 because they hold the typical corner's cancellation, which the
 specification sets, with the most margin, and the attenuator's part is then
 of the core's sign at every corner, so the native cubic is no longer a
-small difference. cancellation_corners stays pending at ff.
+small difference. The load was then trimmed for bandwidth at ss (RL
+3.35 um, pMOS sources 70/0.5 um, maximum gain 0.4 dB lower) and the
+coupling raised to 0.83. On that final design ``make budget`` gives the
+attenuator's part as -0.21, -0.51 and -0.81 of the core's at tt, ss and
+ff, and the injection over the native cubic as 1.02, 0.79 and 0.59. With
+the core extracted the cancellation is 9.45, 5.55 and 3.43 dB
+(``signoff sim signoff/vga.toml iip3 --corner tt,ss,ff --samples 0``).
+cancellation_corners stays pending at ss and ff.
 
 F32 The larger Cinj kicked the tail gate at wake-up
 ---------------------------------------------------

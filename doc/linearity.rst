@@ -9,45 +9,51 @@ Echela VGA linearity at 12 dB gain
 1 Design
 ========
 
-At the 12 dB point the chain's own third-order distortion is the sum of an
-expansive part from the attenuator's shunt and a compressive part from the
-gain stage, and the IM2 injection into the tail gate of vga_core cancels
-its in-phase part. The core's part is the larger at every corner (section
-6), while the attenuator's part follows the attenuation that the 12 dB
-point needs, and so the maximum gain. The attenuator's shunt is split into
-two 600/0.15 um halves in series between a_p and a_n, both gated by vcont,
-and MSM (80/0.5 um on vbn) draws about 0.45 mA from their common node mid.
-Each channel therefore carries DC and never works at Vds = 0, where the
-kit's nfet_01v8 (BSIM4 4.5) is not smooth in its higher derivatives. MSM is
-a copy of the follower sinks, so vbn turns it off in power-down, and at
-maximum gain (vcont at 0 V) the halves are off and it carries no current.
+At the 12 dB point the chain's own third-order distortion is the sum of a
+part from the attenuator and a part from the gain stage, and the IM2
+injection into the tail gate of vga_core cancels its in-phase part. The
+design makes the injection follow the gain stage's cubic by construction
+(section 8):
+
+- every stacked device of the core and the load keeps 0.14 V or more over
+  Vdsat at the 12 dB swing peak, so the pair M1 and M2 alone makes the
+  core's cubic (the Echela VGA headroom record, section 3);
+- the squaring pair M12 and M13 (100/0.15 um) has the pair's length and
+  runs at a quarter of its current density, because its current is set by
+  MSQ in vga_inj, an eighth of the tail from the tail replica vtrep, and
+  M3 is at the pair's density, so the three devices' gm/Id move together;
+- four 30 um Cinj units against Cdiv1 (16 um) and M3's gate give a
+  coupling of about 0.78 to 0.80 at every corner.
+
+The attenuator's shunt is split into two 500/0.15 um halves in series
+between a_p and a_n, both gated by vcont, and MSM (360/0.5 um on vbn)
+draws about 2 mA from their common node mid near the 12 dB point. Each
+channel therefore carries DC and stays off Vds = 0, where the kit's
+nfet_01v8 (BSIM4 4.5) is not smooth in its higher derivatives, and the
+shunt's expansive cubic is smaller. The followers are 25/0.15 um, in
+strong inversion, so their compressive cubic offsets the shunt's and their
+common-mode IM2, which reaches sq through the gates' common mode, stays
+small. At maximum gain (vcont at 0 V) the halves are off and MSM carries no
+current.
 
 The shunt gates are held at the difference tone by MCD in vga_att, an
 nfet_01v8 capacitor of about 100 pF on vcont. Without it the gates followed
 mid's second-order signal through their own capacitance against the DAC's
 1 kohm, which turned the IM3's phase and made it depend on the user's DAC.
-With the bench's 1 kohm the control keeps about 1.7 MHz of bandwidth.
 
-The tail current comes from a constant-gm reference in vga_bias, so the
-pair's gm times RL, and with it the maximum gain, holds at the cold corner.
-The tail runs at 1.92 mA at tt, 1.13 mA at ss and 2.87 mA at ff, and the
-maximum gain is 18.70, 18.16 and 16.57 dB with the core extracted.
-
-The injection reaches M3 through a capacitive divider in vga_inj. Cinj1
-(24 x 24 um) couples sq to vtail, and Cdiv1 to Cdiv3 (30 x 30 um each)
-hold vtail to vss. The divider sets the share of the squaring pair's IM2
-that reaches the tail, flat in frequency, and keeps the vtail time
-constant with Rbt near that of the first cut. Every capacitor is within
-the kit's 30 um. The netlist without injection removes every instance
-named Cinj in vga_inj, so Cdiv stays and the tail gate is still held at
-the difference tone.
+The tail current comes from a constant-gm reference in vga_bias, 1.92 mA at
+tt, 1.14 mA at ss and 2.84 mA at ff, and the maximum gain is 19.21, 18.13
+and 18.08 dB with the core extracted. The netlist without injection
+removes every instance named Cinj in vga_inj, so Cdiv1 stays and the tail
+gate is still held at the difference tone.
 
 The two-tone window of the iip3 bench opens at 1.6 us, three times the
 longest bias time constant (Rb with Cc and the core's gates at ss, about
-0.53 us). The bench compares with the netlist without Cinj at 40 and at
-10 mV per tone. Mismatch samples skip that comparison in sign-off, because
-no sign-off row reads it there, and ``make mismatch`` records it outside
-CI with each sample's own draws kept (section 5.1).
+0.53 us, and Rbt with the divider, about 0.45 us). The bench compares with
+the netlist without Cinj at 40 and at 10 mV per tone. Mismatch samples
+skip that comparison in sign-off, because no sign-off row reads it there,
+and ``make mismatch`` records it outside CI with each sample's own draws
+kept (section 8.4).
 
 2 Shunt Symmetry
 ================
@@ -265,6 +271,47 @@ at tt and ss.
    IIP3 against tone level at the 12 dB point, with and without Cinj, at the
    three corners (schematic, ``make linearity``). The dotted line is the
    specification's 250 mV.
+
+3.1 Design by Construction
+--------------------------
+
+``make linearity`` was run on the final design of section 8 (schematic).
+The table gives the IIP3 with and without Cinj in mV and the cancellation
+in dB, at 100 and 110 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5 mV
+     - 10 mV
+     - 20 mV
+     - 40 mV
+     - 60 mV
+   * - tt
+     - 2682 / 943 / 9.08
+     - 2734 / 956 / 9.12
+     - 2763 / 958 / 9.20
+     - 2840 / 954 / 9.48
+     - 2886 / 944 / 9.71
+   * - ss
+     - 1148 / 581 / 5.92
+     - 1182 / 585 / 6.10
+     - 1193 / 587 / 6.16
+     - 1208 / 593 / 6.18
+     - 1231 / 601 / 6.22
+   * - ff
+     - 1448 / 938 / 3.77
+     - 1467 / 947 / 3.81
+     - 1466 / 948 / 3.79
+     - 1444 / 945 / 3.68
+     - 1410 / 939 / 3.53
+
+The chain is cubic at every corner: the IIP3 without Cinj moves by under
+4 % from 5 to 60 mV, and the cancellation by under 0.7 dB. The injection
+raises the IIP3 at every level and corner.
+
+CLOSE_SECTION
 
 4 Corner Figures
 ================
@@ -1144,7 +1191,9 @@ of its in-phase part.
 ======================================
 
 The laws bench measures the three first-order terms of section 9.1 of the
-Echela VGA Architecture on the design as it stands. At each corner it finds
+Echela VGA Architecture. This section gives them on the tracking design
+(section 6.6), before any size change of section 8, as the basis of that
+design. At each corner it finds
 the 12 dB vcont with the iip3 bench's search (40 mV tones, Cinj in place)
 and runs the iip3 bench's two-tone deck (100 and 110 MHz) at 40 and 10 mV
 per tone on the following netlists:
@@ -1776,17 +1825,154 @@ a spread of 1.7 in the injection over the core's part. That spread follows
 from J per unit of c, which falls 3.6 times from ss to ff while the pair's
 part at the output falls 2.4 times.
 
-8 Open Items
+8 Design by Construction
+========================
+
+8.1 Changes
+-----------
+
+The laws of section 7 showed three things on the tracking design. At tt
+and ss the pair made the core's cubic, but at ff two thirds of it came from
+the pMOS sources in triode. The squaring pair's own IM2 followed the pair
+within 6 % over the corners, while 38 to 60 % of the difference tone at sq
+was the gates' common mode, the attenuator's even-order product, which
+does not follow the pair. And the attenuator's part, of the opposite sign
+to the core's at tt, made the native cubic a small difference. The design
+changed as follows, in the order of the Echela VGA Architecture, section
+9.1, and the failure notes F29 to F32 give each step's figures.
+
+- DC plan: the output common-mode reference follows the tail with a cap
+  from iref, the cascodes are 80/0.25 um, the pMOS sources 70/0.5 um and
+  RL 3.35 um (the Echela VGA headroom record, section 3).
+- Squaring pair and tail: M12 and M13 at 100/0.15 um, their current from
+  MSQ, an eighth of the tail from the replica vtrep, and R1 raised to
+  about 15 kohm so that it no longer sets that current.
+- Divider: four 30 um Cinj units and a 16 um Cdiv1, for a coupling of
+  about 0.8, and Rbt at 50 kohm for the wake-up (F32).
+- Attenuator: followers of 25/0.15 um and MSM of 360/0.5 um, which cut the
+  attenuator's part and its common-mode IM2.
+
+8.2 Tracking
+------------
+
+``make budget`` was run on the final design (schematic, at tt, ss and ff,
+the bench of section 6). The table gives the in-phase IM3 at 40 mV per
+tone in uV at the output, the mean of the two sidebands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - Chain without Cinj (native)
+     - -271.5
+     - -691.4
+     - -277.9
+   * - Attenuator referred to the output
+     - -49.1
+     - -242.4
+     - -127.2
+   * - Core alone
+     - -236.5
+     - -475.2
+     - -157.2
+   * - Injection J
+     - 275.7
+     - 546.8
+     - 163.4
+   * - Coupling
+     - 0.785
+     - 0.798
+     - 0.776
+   * - J over the core's part, per unit of coupling
+     - 1.48
+     - 1.44
+     - 1.34
+   * - Attenuator's part over the core's
+     - 0.21
+     - 0.51
+     - 0.81
+   * - Injection over native
+     - 1.02
+     - 0.79
+     - 0.59
+
+At 10 mV per tone the injection over native is 1.03, 0.79 and 0.60. The
+injection now follows the core's cubic: per unit of coupling it is 1.48,
+1.44 and 1.34 times the core's part, where on the tracking design it fell
+by 1.5 times from ss to ff (section 7.5). The attenuator's part is now of the
+core's sign at every corner, so the native cubic is a sum, not a small
+difference, but it is 0.51 and 0.81 of the core's at ss and ff against the
+third aimed at, so the tracking table holds within 0.8 to 1.25 at tt alone
+(0.79 at ss, 0.59 at ff). Narrower followers make the attenuator more
+compressive at ss and ff and less expansive at tt, and the 25 um kept
+favour the typical corner, which the specification sets (F31).
+
+8.3 Cancellation
+----------------
+
+With the core extracted, ``signoff sim signoff/vga.toml iip3 --corner
+tt,ss,ff --samples 0`` gives the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 with Cinj (mV)
+     - IIP3 without (mV)
+     - Cancellation at 40 mV (dB)
+     - Cancellation at 10 mV (dB)
+   * - tt
+     - 2802
+     - 943
+     - 9.45
+     - 9.60
+   * - ss
+     - 1079
+     - 569
+     - 5.55
+     - 5.44
+   * - ff
+     - 1395
+     - 940
+     - 3.43
+     - 3.51
+
+The tracking design gave 7.80, 3.97 and 0.30 dB at 40 mV. The injection
+raises the IIP3 at every corner and level, and at every corner crossing
+(the Echela VGA corner crossings record, section 3).
+
+8.4 Mismatch
+------------
+
+``make mismatch`` runs the iip3 bench on the ten fixed-seed mismatch
+samples at tt with the core extracted, and compares each sample with its
+own draws with Cinj's vtail plates moved to vss (``signoff sim
+doc/mismatch/mismatch.toml pairs --corner tt -j 4``). Every sample keeps
+the injection's gain: the cancellation is 6.81 to 9.67 dB at 40 mV per tone
+and 6.45 to 9.61 dB at 10 mV (standard deviation 1.1 dB), against -4.33 to
+6.65 dB and -10.09 to 4.91 dB on the tracking design (design failure note
+F28). The IIP3 with Cinj spreads from 1770 to 2956 mV, and without it from
+807 to 1159 mV. The native cubic is now the sum of the core's part and an
+attenuator's part of the same sign, so a draw moves it by a small share
+of itself.
+
+9 Open Items
 ============
 
 The following are open.
 
-- The cancellation at ss and ff is 3.97 and 0.30 dB with the core extracted
-  against the 6 dB that the project's row cancellation_corners asks, and
-  the 10 dB stretch row is missed at every corner. The fast corner needs
-  its maximum gain held as well (section 5.1).
-- The cancellation at tt moves by several dB for a few percent of tail
-  current, so it depends on the tail reference's accuracy.
-- The symmetry bench uses an ideal 0.4 mA sink for the split shunt. In
-  vga_att, MSM carries about 0.45 mA at the 12 dB point (attenuator block
-  bench at tt).
+- The cancellation at ss and ff is 5.55 and 3.43 dB with the core
+  extracted against the 6 dB that the project's row cancellation_corners
+  asks, and the 10 dB stretch row is missed at ss and ff. The injection
+  follows the core's cubic within 10 %, and the spread left is the
+  attenuator's part (section 8.2).
+- The attenuator's part is 0.51 and 0.81 of the core's at ss and ff
+  against a third. The followers' width trades the typical corner against
+  the other two (design failure note F31). A gain law from the control
+  leaf, which will change how the shunt is driven, comes next and will
+  move it.
+- The symmetry bench uses an ideal 0.4 mA sink for the split shunt, while
+  MSM now carries about 2 mA near the 12 dB point.

@@ -94,7 +94,8 @@ def bisection(supply, steps):
 
 def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PEAK, before_tran=(), save=("dout", "din"), step=STEP, settle=SETTLE):
     """One ngspice deck: search vcont (or take it as given), then the two-tone run."""
-    stop = settle + PERIODS / abs(TONES[1] - TONES[0])
+    # two steps past the window, so that rounding never ends the run inside it
+    stop = settle + PERIODS / abs(TONES[1] - TONES[0]) + 2 * step
     half = tone / 2
     lines = [
         "Echela VGA two-tone IIP3 at 12 dB",

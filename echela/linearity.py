@@ -23,6 +23,16 @@ def slope(points, low, high):
     return rise / (20 * math.log10(points[high]["tone"] / points[low]["tone"]))
 
 
+def whole_periods(tones, least=3, most=12):
+    """The fewest difference-tone periods, from `least`, that hold whole periods of both tones."""
+    spacing = abs(tones[1] - tones[0])
+    for periods in range(least, most + 1):
+        cycles = [frequency * periods / spacing for frequency in tones]
+        if all(abs(count - round(count)) < 1e-6 for count in cycles):
+            return periods
+    raise BenchError(f"no window of {least} to {most} difference-tone periods holds whole periods of both tones")
+
+
 def sweep(levels, workers=WORKERS):
     header, netlist, folder, supply = environment()
     plain = folder / "cells_noinj.spice"
@@ -88,6 +98,7 @@ def main(argv=None):
         if not iip3.TONES[0] / 1e6 < args.upper_mhz < 2 * iip3.TONES[0] / 1e6:
             raise BenchError(f"an upper tone of {args.upper_mhz:g} MHz is outside 100 to 200 MHz")
         iip3.TONES = (iip3.TONES[0], args.upper_mhz * 1e6)
+        iip3.PERIODS = whole_periods(iip3.TONES)
     table = sweep(levels)
     values = figures(table, levels)
     values["op_fallbacks"] = iip3.fallbacks()

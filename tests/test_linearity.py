@@ -48,3 +48,17 @@ def test_upper_tone_outside_its_range_fails(monkeypatch):
     from echela.iip3 import BenchError
     with pytest.raises(BenchError, match="outside"):
         linearity.main(["--upper-mhz", "250"])
+
+
+def test_window_holds_whole_periods_of_both_tones():
+    from echela.linearity import whole_periods
+    assert whole_periods((100e6, 103e6)) == 3
+    assert whole_periods((100e6, 107e6)) == 7
+    assert whole_periods((107e6, 100e6)) == 7
+
+
+def test_window_that_cannot_hold_whole_periods_fails():
+    from echela.iip3 import BenchError
+    from echela.linearity import whole_periods
+    with pytest.raises(BenchError, match="whole periods"):
+        whole_periods((100e6, 100.7e6), most=5)

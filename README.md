@@ -3,11 +3,13 @@
 Echela is a linearised variable-gain amplifier hard macro on SKY130 for the
 linear receive path of a burst-mode PON receiver, between the TIA and the
 ADC. A source-follower attenuator with a split triode shunt sets the gain
-from the vcont pin, with a MOS capacitor holding the shunt gates, an
+from the vcont pin, with a MOS capacitor holding the shunt gates, and an
 AC-coupled nMOS cascode pair supplies it from a constant-gm tail
-reference, and a squaring pair injects the input's second-order product
-into the tail gate through a MIM capacitor divider to cancel third-order
-intermodulation. The
+reference, with an output common-mode reference that follows the tail. A
+squaring pair at a fixed ratio of the gain pair's current density injects
+the input's second-order product into the tail gate through a MIM
+capacitor divider to cancel third-order intermodulation, so that the
+injection follows the pair's own cubic over the corners. The
 macro powers down between bursts and is woken by a SystemVerilog sequencer.
 A Verilog-A model, tabulated per corner from the transistors, stands in for
 the macro in system simulation. The datasheet is `doc/datasheet.rst`.
@@ -23,8 +25,8 @@ the macro in system simulation. The datasheet is `doc/datasheet.rst`.
                                             └─────────────┘     ┌──┴───┴─┐ │ R sense, │◀─ vocm
                                                                 │vga_inj │ │ OTA      │
                                                                 │R1 Cinj │ └──────────┘
-                                                                │Cdiv Rbt│
- iref ─▶ vga_bias ─▶ vbn vbg vcas vtail_dc vocm vbo, fast_b     └────────┘
+                                                                │Cdiv MSQ│
+ iref ─▶ vga_bias ─▶ vbn vbg vcas vtail_dc vtrep vocm vbo, fast_b └────────┘
  en ───▶ vga_seq ──▶ pwr_en fast ready
 ```
 
@@ -34,8 +36,7 @@ The table below gives each row over the three sign-off corners (tt 1.8 V
 27 C, ss 1.62 V -40 C with passives high, ff 1.98 V 85 C with passives low)
 from `signoff run signoff/vga.toml` in the CI run (`bash .ci/run` on a clean
 clone with an empty HOME) of the commit that added the datasheet rows of
-the cancellation at ss and ff (the tracking design: shunt gates held by
-MCD, the tail from a constant-gm reference, Cinj1 at 24 um). Every row ran with the drawn core
+CI_RUN_NAME. Every row ran with the drawn core
 vga_core extracted (C only) and the other leaves from their schematics.
 signoff's status text reads "on the schematic" for these rows, while its
 own note lists every leaf but vga_core as simulated from its SPICE netlist.
@@ -93,8 +94,9 @@ missed stands in `signoff/pending` with its figure or reason.
 
 The drawn core passes `signoff run signoff/vga_core.toml` with DRC clean in
 KLayout's deck and Magic's full rules, an LVS match, and its own gain row
-(14.3, 15.9 and 11.7 dB at tt, ss and ff into 500 ohm loads, extracted).
-Its area is 1919 um2 with the guard ring. The layout plot is
+(14.43, 16.03 and 11.62 dB at tt, ss and ff into 500 ohm loads, extracted,
+from ``signoff run signoff/vga_core.toml``). Its area is 1972.5 um2 with
+the guard ring. The layout plot is
 `doc/vga_core_layout.png`, made by `make layout-png`.
 
 ## 2 Use
@@ -110,6 +112,13 @@ the sequencer's flow. The Python packages of
 `requirements.txt` (numpy, scipy, pytest, matplotlib, docutils) are
 installed into a virtual environment under `build/` by the first command
 that needs them.
+
+Every bench also prints `op_fallbacks`, the number of operating points
+that ngspice found only by falling back to a transient operating point
+(`python3 -m echela.oplog LOG...` counts them in any ngspice log). No row
+reads it, and the slow corner's two-tone decks show a few (the pending
+item op_convergence). A swept surround parameter (`--at vicm=...`, `vcv`,
+`enable` or `fastlevel`) reaches the command benches as well as the decks.
 
 Set-up and the main job (every bench of the amplifier's rows at tt, with the
 core extracted as in sign-off; the model bench runs with `make model`):
@@ -164,11 +173,12 @@ Design-time runs that CI does not make are listed below.
 | Target | Runs | Record |
 |---|---|---|
 | `make blocks` | block benches of each leaf among its real neighbours at tt, ss and ff | |
-| `make headroom` | Vds less Vdsat of every stacked device at the three corners | `doc/headroom.rst` |
-| `make linearity` | shunt symmetry, IM3 against tone level with and without Cinj at the three corners (about 20 minutes) | `doc/linearity.rst`, `doc/linearity.png` |
-| `make budget` | IM3 of the attenuator, the core and the injection apart at 12 dB, at the three corners (about 4 minutes) | `doc/linearity.rst` section 6 |
-| `make mismatch` | the cancellation over the ten mismatch samples at tt, each against its own draws with Cinj's vtail plate on vss (about 10 minutes); it exits non-zero while its row is missed | `doc/failures.rst` F28 |
-| `make crossings` | block benches, wake-up and ac at the corner crossings | `doc/crossings.rst` |
+| `make headroom` | Vds less Vdsat of every stacked device at the three corners | `doc/headroom.rst` (the DC plan at the swing peak is section 3) |
+| `make linearity` | shunt symmetry, IM3 against tone level with and without Cinj at the three corners, and at 10 and 40 mV with tones at 100 and 103 MHz (about 30 minutes) | `doc/linearity.rst`, `doc/linearity.png` |
+| `make budget` | IM3 of the attenuator, the core and the injection apart at 12 dB, at the three corners (about 4 minutes) | `doc/linearity.rst` sections 6 and 8.2 |
+| `make laws` | the pair's cubic, the squaring pair's IM2 and the tail's response against gm/Id, and the injection per unit of coupling, at the three corners (about 5 minutes) | `doc/linearity.rst` section 7 |
+| `make mismatch` | the cancellation over the ten mismatch samples at tt, each against its own draws with Cinj's vtail plate on vss (about 15 minutes); it exits non-zero while its row is missed | `doc/linearity.rst` section 8.4 |
+| `make crossings` | block benches, wake-up, ac and the iip3 bench at five corner crossings | `doc/crossings.rst` |
 | `make layout-png` | the layout plot from the GDS | `doc/vga_core_layout.png` |
 | `make model` | the model bench at tt, ss and ff, writing each corner's table | `model/vga_tt.spice`, `model/vga_ss.spice`, `model/vga_ff.spice` |
 | `make plots` | curves, noise and wake benches at the three corners, then the datasheet's plots and tables (needs `make linearity` first) | `doc/*.png`, `doc/datasheet.rst` |
@@ -187,7 +197,7 @@ The folders hold the following.
 | `flow/`     | the sequencer's OpenROAD flow configuration, SDC and report scripts          |
 | `rtl/`      | `vga_seq.sv`, the wake-up sequencer, and its d_cosim wrapper                 |
 | `benches/`  | ngspice decks of the whole amplifier and of the core, block benches in `blocks/` |
-| `echela/`   | measurement code: raw reader, two-tone intercept and IM3 parts, settling, wake, start-up, linearity, the model bench, the sequencer and flow benches |
+| `echela/`   | measurement code: raw reader, two-tone intercept and IM3 parts, settling, wake, start-up, linearity, the IM3 budget and laws benches, the count of operating-point fallbacks (`oplog`), the model bench, the sequencer and flow benches |
 | `tests/`    | pytest tests of the measurement code and documents, the sequencer's testbenches in `seq/`, inputs in `cases/`, planted faults in `faults/` |
 | `signoff/`  | sign-off configurations (`vga.toml`, `vga_core.toml`, `vga_schematic.toml`), the locked limits and the pending list |
 | `doc/`      | datasheet, design review, design failures, run records and plots             |
