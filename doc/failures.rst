@@ -558,3 +558,14 @@ signal behind them. The script now refuses a record in three cases: the
 input tone at the end is under 1 mV, the input tone at the fast opening is
 under half of that, or the final output tone is under half the input times
 a -20 dB gain floor. The tt wake figures are unchanged by the fix.
+
+F33 A flow test read a killed process as alive under load
+---------------------------------------------------------
+
+In a clean-clone run of ``bash .ci/run`` with other simulations loading
+every core, tests/test_flow.py failed once in
+test_second_hang_of_a_step_fails: the stand-in's child had been sent
+SIGTERM with its process group but had not yet ended when the test read
+its state. The tests now poll the child's state up to 100 times, 50 ms
+apart, before they call it alive. The flow bench itself was not changed.
+

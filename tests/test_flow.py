@@ -139,6 +139,15 @@ def alive(pid):
     return state != "Z"
 
 
+def ended(pid, polls=100):
+    """True once the process is gone; a signal can take a moment to land on a loaded machine."""
+    for _ in range(polls):
+        if not alive(pid):
+            return True
+        time.sleep(0.05)
+    return False
+
+
 def steps(tmp_path, names):
     command = stand_in(tmp_path)
     return [(name, command + [name], ["sh", "-c", f"echo {name} >> cleaned.txt"]) for name in names]
@@ -157,7 +166,7 @@ def test_hung_step_is_ended_and_retried_once(tmp_path, monkeypatch, capsys, quic
     assert time.monotonic() - started < 20
     assert (tmp_path / "steps.txt").read_text().split() == ["first", "second", "second", "third"]
     assert (tmp_path / "cleaned.txt").read_text().split() == ["second"]
-    assert not alive(int((tmp_path / "child.pid").read_text()))
+    assert ended(int((tmp_path / "child.pid").read_text()))
     assert "step second ran over 1 s and was ended; retry 1 of 1" in capsys.readouterr().err
 
 
@@ -165,7 +174,7 @@ def test_step_that_ignores_sigterm_is_killed(tmp_path, monkeypatch, quick):
     monkeypatch.setenv("HANGS_FIRST", "1")
     monkeypatch.setenv("STUBBORN", "1")
     assert run_steps(steps(tmp_path, ["first"]), tmp_path, dict(os.environ), limit=1.0) == 1
-    assert not alive(int((tmp_path / "child.pid").read_text()))
+    assert ended(int((tmp_path / "child.pid").read_text()))
 
 
 def test_second_hang_of_a_step_fails(tmp_path, monkeypatch, quick):
@@ -173,7 +182,7 @@ def test_second_hang_of_a_step_fails(tmp_path, monkeypatch, quick):
     with pytest.raises(FlowError, match="step first ran over 1 s and was ended, after 1 retries"):
         run_steps(steps(tmp_path, ["first", "second"]), tmp_path, dict(os.environ), limit=1.0)
     assert (tmp_path / "steps.txt").read_text().split() == ["first", "first"]
-    assert not alive(int((tmp_path / "child.pid").read_text()))
+    assert ended(int((tmp_path / "child.pid").read_text()))
 
 
 def test_hangs_in_two_steps_fail(tmp_path, monkeypatch, quick):
