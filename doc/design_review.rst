@@ -478,7 +478,7 @@ on them.
      - moderate
      - The injection path flat over the difference tone.
      - a second tone spacing in the linearity record
-     - recorded: CLOSE_E7; injection_flatness pending
+     - recorded: at 100/103 MHz the cancellation is 5.60, 4.76 and 2.64 dB at tt, ss and ff against 9.48, 6.18 and 3.68 dB at 100/110 MHz (schematic, linearity record section 3.1); injection_flatness pending
    * - E8
      - ``signoff sim signoff/vga.toml iip3 --at vicm=1.22,1.38`` ran at 1.3 V, because surround.spice's ``.param vicm=1.3`` came after the header's value, and nothing warned.
      - moderate

@@ -311,7 +311,44 @@ The chain is cubic at every corner: the IIP3 without Cinj moves by under
 4 % from 5 to 60 mV, and the cancellation by under 0.7 dB. The injection
 raises the IIP3 at every level and corner.
 
-CLOSE_SECTION
+The same target then runs the iip3 bench's deck at 10 and 40 mV per tone
+with the tones at 100 and 103 MHz (bench linearity_close, ``signoff sim
+signoff/vga.toml linearity_close --corner CORNER --schematic``), whose
+window holds three periods of the 3 MHz difference tone, so that both
+tones and their products fall on whole periods. The table compares the
+cancellation in dB with that at 100 and 110 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100/110 MHz, 40 / 10 mV
+     - 100/103 MHz, 40 / 10 mV
+     - IIP3 with / without Cinj at 100/103 MHz, 40 mV (mV)
+   * - tt
+     - 9.48 / 9.12
+     - 5.60 / 5.70
+     - 1797 / 943
+   * - ss
+     - 6.18 / 6.10
+     - 4.76 / 4.80
+     - 1017 / 588
+   * - ff
+     - 3.68 / 3.81
+     - 2.64 / 2.79
+     - 1275 / 941
+
+The closer pair costs 1.0 to 3.9 dB of cancellation, most at tt, where the
+injection and the native cubic are closest in size, so a phase error of
+the injection counts the most. The injection path turns the 3 MHz
+difference tone by more than the 10 MHz one, because the coupling corner
+(Rbt with the divider, about 0.35 MHz) is closer to it (the pending item
+injection_flatness). The native IIP3 does not move with the spacing
+(943 against 954 mV at tt). The injection still raises the IIP3 at both
+levels and every corner. A first run of this bench with four periods of
+the difference tone did not hold whole periods of the 100 MHz tone, and
+its leakage read as a 66 uV IM3 at 10 mV per tone. The window is now
+chosen for whole periods of both tones, and a test covers it.
 
 4 Corner Figures
 ================
