@@ -35,8 +35,9 @@ the macro in system simulation. The datasheet is `doc/datasheet.rst`.
 The table below gives each row over the three sign-off corners (tt 1.8 V
 27 C, ss 1.62 V -40 C with passives high, ff 1.98 V 85 C with passives low)
 from `signoff run signoff/vga.toml` in the CI run (`bash .ci/run` on a clean
-clone with an empty HOME) of the commit that added the datasheet rows of
-CI_RUN_NAME. Every row ran with the drawn core
+clone with an empty HOME) of commit 79bfd4c (the design by construction: vocm following the tail,
+the squaring pair at a quarter of the pair's density from a tail replica,
+a coupling of 0.8). Every row ran with the drawn core
 vga_core extracted (C only) and the other leaves from their schematics.
 signoff's status text reads "on the schematic" for these rows, while its
 own note lists every leaf but vga_core as simulated from its SPICE netlist.
@@ -46,34 +47,34 @@ and simulate no analog corner, so their place reads tt. The table is generated b
 
 | Figure | Limit | Worst | Unit | Where | Range over runs | Status |
 |---|---|---|---|---|---|---|
-| Gain span, tt | at least 20 | 29.633 | dB | tt | 29.633 | met |
-| Gain span | at least 20 | 26.948 | dB | ss | 26.948 to 30.066 | met |
-| Maximum gain | at least 15 | 16.569 | dB | ff | 16.569 to 18.701 | met |
-| Minimum gain | at most -5 | -8.7828 | dB | ss | -13.486 to -8.7828 | met |
-| Bandwidth at maximum gain | at least 300 | 403.96 | MHz | ss | 403.96 to 586.57 | met |
-| IIP3 at 12 dB gain | at least 250 | 616.05 | mV | ff | 616.05 to 4047.7 | met |
-| IIP3, 10 mismatch samples | at least 250 | 1673.5 | mV | tt sample 7 | 1673.5 to 3574.8 | met |
-| Cancellation | at least 6 | 7.801 | dB | tt | 7.801 | met |
-| Power | at most 9 | 6.6342 | mW | tt | 6.6342 | met |
-| Power-down current | at most 5 | 0.32095 | uA | ff | 0.32095 | met |
-| Wake-up | at most 500 | 294.46 | ns | ff | 293.64 to 294.46 | met |
-| Model IIP3 error | at most 1.5 | 0.33705 | dB | tt | 0.081886 to 0.33705 | met |
-| CMFB phase margin | at least 45 | 68.167 | deg | tt | 68.167 to 87.505 | met |
-| Gain after a dead start | at least 15 | 16.542 | dB | ff | 16.542 to 18.682 | met |
+| Gain span, tt | at least 20 | 31.589 | dB | tt | 31.589 | met |
+| Gain span | at least 20 | 30.496 | dB | ff | 30.496 to 31.589 | met |
+| Maximum gain | at least 15 | 18.079 | dB | ff | 18.079 to 19.208 | met |
+| Minimum gain | at most -5 | -12.391 | dB | tt | -12.656 to -12.391 | met |
+| Bandwidth at maximum gain | at least 300 | 407.76 | MHz | ss | 407.76 to 524.85 | met |
+| IIP3 at 12 dB gain | at least 250 | 1078.5 | mV | ss | 1078.5 to 2801.7 | met |
+| IIP3, 10 mismatch samples | at least 250 | 1770.1 | mV | tt sample 9 | 1770.1 to 2956.2 | met |
+| Cancellation | at least 6 | 9.4548 | dB | tt | 9.4548 | met |
+| Power | at most 9 | 6.7627 | mW | tt | 6.7627 | met |
+| Power-down current | at most 5 | 0.31346 | uA | ff | 0.31346 | met |
+| Wake-up | at most 500 | 295.86 | ns | ff | 290.73 to 295.86 | met |
+| Model IIP3 error | at most 1.5 | 0.16073 | dB | tt | 0.08958 to 0.16073 | met |
+| CMFB phase margin | at least 45 | 68.71 | deg | ff | 68.71 to 76.929 | met |
+| Gain after a dead start | at least 15 | 18.072 | dB | ff | 18.072 to 19.189 | met |
 | Sequencer bench mismatches | at most 0 | 0 |  | tt | 0 | met |
 | Sequencer unknowns after reset | at most 0 | 0 |  | tt | 0 | met |
 | Sequencer routing violations | at most 0 | 0 |  | tt | 0 | met |
 | Sequencer worst slack | at least 0 | 0.10471 | ns | tt | 0.10471 | met |
-| Cancellation, every corner (stretch) | at least 10 | 0.30281 | dB | ff | 0.30281 to 7.801 | missed (stretch, gates nothing) |
-| Model IIP3 over the gain range (stretch) | at least 250 | 375.28 | mV | ss | 375.28 | met (stretch) |
-| ready after settling | at least 0 | 106.23 | ns | ff | 106.23 to 107.05 | met |
+| Cancellation, every corner (stretch) | at least 10 | 3.4275 | dB | ff | 3.4275 to 9.4548 | missed (stretch, gates nothing) |
+| Model IIP3 over the gain range (stretch) | at least 250 | 609.43 | mV | ss | 609.43 | met (stretch) |
+| ready after settling | at least 0 | 104.83 | ns | ff | 104.83 to 109.96 | met |
 | en to ready | at most 500 | 400.69 | ns | tt | 400.69 | met |
-| Maximum gain, input CM 1.2 and 1.4 V | at least 15 | 16.547 | dB | ff vicm=1.2 | 16.547 to 18.733 | met |
-| Minimum gain, input CM 1.2 and 1.4 V | at most -5 | -6.2885 | dB | ss vicm=1.4 | -14.338 to -6.2885 | met |
-| Injection never lowers IIP3, 40 and 10 mV | at least 0 | 0.30281 | dB | ff | 0.30281 to 5.0969 | met |
-| Cancellation at ss and ff | at least 6 | 0.30281 | dB | ff | 0.30281 to 3.9739 | missed, pending |
-| Maximum gain window | at least 17.7, at most 19.7 | 16.569 | dB | ff | 16.569 to 18.701 | missed, pending |
-| Model IIP3 at 12 dB | at least 250 | 610.27 | mV | ff | 610.27 to 4207.9 | met |
+| Maximum gain, input CM 1.2 and 1.4 V | at least 15 | 18.031 | dB | ss vicm=1.2 | 18.031 to 19.25 | met |
+| Minimum gain, input CM 1.2 and 1.4 V | at most -5 | -11.324 | dB | ss vicm=1.4 | -13.717 to -11.324 | met |
+| Injection never lowers IIP3, 40 and 10 mV | at least 0 | 3.4275 | dB | ff | 3.4275 to 9.4548 | met |
+| Cancellation at ss and ff | at least 6 | 3.4275 | dB | ff | 3.4275 to 5.5496 | missed, pending |
+| Maximum gain window | at least 17.7, at most 19.7 | 18.079 | dB | ff | 18.079 to 19.208 | met |
+| Model IIP3 at 12 dB | at least 250 | 1067.4 | mV | ss | 1067.4 to 2750.4 | met |
 
 The specification sets the cancellation on the schematic, and sign-off
 extracts every drawn leaf in `signoff/vga.toml`, so the row is judged a
