@@ -136,38 +136,48 @@ make check
 ```
 
 `make typical` took 6.0 minutes of wall time and 21 CPU-minutes on a fresh
-clone, since its iip3 bench also runs the ten mismatch samples. `signoff`
-runs corners and mismatch samples side by side on every core. A
-whole `bash .ci/run` (`make check`) on a fresh clone took 18.1 minutes
-of wall time and 94.9 minutes of CPU on 8 cores, against the plan's
-budget of 120 CPU-minutes, so about 50 minutes can be expected on
-2 cores.
+clone of an earlier design, since its iip3 bench also runs the ten
+mismatch samples, and was not timed again. `signoff` runs corners and
+mismatch samples side by side on every core. A whole `bash .ci/run`
+(`make check`) on a fresh clone of 79bfd4c, with an empty HOME and no
+TERM, took 23.5 minutes of wall time and 109.8 minutes of CPU on 8 cores,
+against the plan's budget of 120 CPU-minutes. Other simulations of the
+same design were running on the machine during that run, so its wall
+time is longer, and its CPU time somewhat higher, than on an idle machine.
+About 60 minutes can be expected on 2 cores.
 
 The CPU time of each bench over the corners and samples that its rows name
 is given below, measured as the user and system time of `signoff sim
-signoff/vga.toml BENCH` (and of `signoff run` for the two small
-configurations) on 8 cores, one bench at a time, after the last design
-change. The model bench was timed by `make model` over its three corners,
-and its fault runs it once more at ff. The other two faults rerun the cmfb
-bench at every corner and the seq bench.
+signoff/vga.toml BENCH` (and of `signoff sim signoff/vga_schematic.toml
+iip3`) on 8 cores, one bench at a time, after the last design change,
+while the CI run above shared the machine. The vga_core figure is from
+`signoff run signoff/vga_core.toml`. The model fault runs the model bench
+once more at ss, and the other two faults rerun the cmfb bench at every
+corner and the seq bench.
 
 | Bench or stage | Corners and samples | CPU (min) | Plan's budget (min) |
 |---|---|---|---|
-| iip3 | tt, ss, ff at 40 and 10 mV, ten samples at tt | 23.3 | 30 |
-| model | tt, ss, ff | 32.0 | 40 with its fault |
-| model fault (vocm_resistor) | ff | about 10.7 (a third of the model bench) | |
-| vga_schematic (iip3) | tt at 40 and 10 mV | 1.1 | 8 |
-| wake | tt, ss, ff | 1.4 | 10 |
-| ac | tt, ss, ff at three input common modes | 7.2 | 12 with the next five |
-| startup | tt, ss, ff | 2.5 | |
-| tran | tt, ss, ff | 0.6 | |
+| iip3 | tt, ss, ff at 40 and 10 mV, ten samples at tt | 30.6 | 30 |
+| model | tt, ss, ff | 35.7 | 40 with its fault |
+| model fault (vocm_resistor) | ss | about 12 (a third of the model bench) | |
+| vga_schematic (iip3) | tt at 40 and 10 mV | 1.2 | 8 |
+| wake | tt, ss, ff | 2.5 | 10 |
+| ac | tt, ss, ff at three input common modes | 7.3 | 12 with the next five |
+| startup | tt, ss, ff | 2.7 | |
+| tran | tt, ss, ff | 0.8 | |
 | cmfb | tt, ss, ff | 0.4 | |
 | supply | tt, ss, ff | 0.2 | |
 | vga_core (DRC, LVS, extraction, core_gm) | tt, ss, ff | 0.2 | 12 |
-| flow | its own slow and fast Liberty corners | 1.1 | 5 with tests and seq |
-| seq | none | 0.03 | |
-| tests (pytest) | none | 0.1 | |
+| flow | its own slow and fast Liberty corners | 1.1 (earlier design, not timed again) | 5 with tests and seq |
+| seq | none | 0.03 (not timed again) | |
+| tests (pytest) | none | 0.3 | |
 | other faults (cmfb_swap, ready_early) | as their benches | 0.4 | 3 |
+
+The iip3 bench (30.6 against 30 minutes) and the model bench with its
+fault (about 48 against 40) are over their own budgets, measured on the
+loaded machine. The whole run stays within 120 CPU-minutes because the
+wake bench, vga_schematic and the drawn-leaf configuration use under a
+third of theirs.
 
 Design-time runs that CI does not make are listed below.
 
