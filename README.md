@@ -144,7 +144,10 @@ TERM, took 23.5 minutes of wall time and 109.8 minutes of CPU on 8 cores,
 against the plan's budget of 120 CPU-minutes. Other simulations of the
 same design were running on the machine during that run, so its wall
 time is longer, and its CPU time somewhat higher, than on an idle machine.
-About 60 minutes can be expected on 2 cores.
+A second clean-clone run of f90b257, which changed only documents, plots,
+model tables and the pending list's text, was green on the idle machine in
+20.9 minutes of wall time and 107.5 CPU-minutes. About 60 minutes can be
+expected on 2 cores.
 
 The CPU time of each bench over the corners and samples that its rows name
 is given below, measured as the user and system time of `signoff sim
