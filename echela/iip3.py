@@ -92,10 +92,11 @@ def bisection(supply, steps):
     ]
 
 
-def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PEAK, before_tran=(), save=("dout", "din"), step=STEP, settle=SETTLE):
+def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PEAK, before_tran=(), save=("dout", "din"), step=STEP, settle=SETTLE,
+         tones=TONES, periods=PERIODS):
     """One ngspice deck: search vcont (or take it as given), then the two-tone run."""
     # two steps past the window, so that rounding never ends the run inside it
-    stop = settle + PERIODS / abs(TONES[1] - TONES[0]) + 2 * step
+    stop = settle + periods / abs(tones[1] - tones[0]) + 2 * step
     half = tone / 2
     lines = [
         "Echela VGA two-tone IIP3 at 12 dB",
@@ -107,10 +108,10 @@ def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PE
         # would hide a value swept in $SIGNOFF_HEADER unless it is given again.
         *restated(),
         f"* two tones, {tone * 1e3:g} mV per tone differential peak",
-        f"vsp1 sp sp_tone 0 sin(0 {half} {TONES[0]:g})",
-        f"vsp2 sp_tone 0 sin({{vicm}} {half} {TONES[1]:g}) ac 0.5",
-        f"vsn1 sn sn_tone 0 sin(0 {-half} {TONES[0]:g})",
-        f"vsn2 sn_tone 0 sin({{vicm}} {-half} {TONES[1]:g}) ac 0.5 180",
+        f"vsp1 sp sp_tone 0 sin(0 {half} {tones[0]:g})",
+        f"vsp2 sp_tone 0 sin({{vicm}} {half} {tones[1]:g}) ac 0.5",
+        f"vsn1 sn sn_tone 0 sin(0 {-half} {tones[0]:g})",
+        f"vsn2 sn_tone 0 sin({{vicm}} {-half} {tones[1]:g}) ac 0.5 180",
         "vpwr pwr_src 0 {vdd}",
         "rpwr pwr_src pwr_en 1k",
         "vfst fst_src 0 0",
@@ -222,26 +223,26 @@ def injection_grounded(netlist_text):
     return netlist_text[: match.start()] + "\n".join(lines) + netlist_text[match.end():]
 
 
-def measure(raw_path):
+def measure(raw_path, tones=TONES, periods=PERIODS):
     plot = read_raw(raw_path)[-1]
-    return two_tone(plot["time"], plot["v(din)"], plot["v(dout)"], *TONES, start=SETTLE, periods=PERIODS)
+    return two_tone(plot["time"], plot["v(din)"], plot["v(dout)"], *tones, start=SETTLE, periods=periods)
 
 
-def search_point(header, netlist, folder, supply, tone):
+def search_point(header, netlist, folder, supply, tone, tones=TONES, periods=PERIODS):
     """vcont for 12 dB and the two-tone result there, with the injection."""
-    output = run(folder, "iip3", deck(header, netlist, None, True, "iip3.raw", supply, tone))
+    output = run(folder, "iip3", deck(header, netlist, None, True, "iip3.raw", supply, tone, tones=tones, periods=periods))
     top, vcont, gain = (printed(output, name) for name in ("search_gain_top", "search_vcont", "search_gain"))
     if top < TARGET_DB:
         raise BenchError(f"the gain at vcont 0 is {top:.2f} dB, under the {TARGET_DB:g} dB point")
     if abs(gain - TARGET_DB) > 0.05:
         raise BenchError(f"the search ended at {gain:.3f} dB, not {TARGET_DB:g} dB")
-    return vcont, gain, measure(folder / "iip3.raw")
+    return vcont, gain, measure(folder / "iip3.raw", tones, periods)
 
 
-def fixed_point(header, netlist, folder, name, vcont, tone):
+def fixed_point(header, netlist, folder, name, vcont, tone, tones=TONES, periods=PERIODS):
     """The two-tone result at a given vcont."""
-    run(folder, name, deck(header, netlist, f"{vcont:.9g}", False, f"{name}.raw", tone=tone))
-    return measure(folder / f"{name}.raw")
+    run(folder, name, deck(header, netlist, f"{vcont:.9g}", False, f"{name}.raw", tone=tone, tones=tones, periods=periods))
+    return measure(folder / f"{name}.raw", tones, periods)
 
 
 def cancellation(with_injection, without):

@@ -33,14 +33,14 @@ def whole_periods(tones, least=3, most=12):
     raise BenchError(f"no window of {least} to {most} difference-tone periods holds whole periods of both tones")
 
 
-def sweep(levels, workers=WORKERS):
+def sweep(levels, tones=iip3.TONES, periods=iip3.PERIODS, workers=WORKERS):
     header, netlist, folder, supply = environment()
     plain = folder / "cells_noinj.spice"
     plain.write_text(without_injection(netlist.read_text()))
 
     search_folder = folder / f"inj_{SEARCH_MV:g}mv"
     search_folder.mkdir(exist_ok=True)
-    vcont, gain, found = search_point(header, netlist, search_folder, supply, SEARCH_MV * 1e-3)
+    vcont, gain, found = search_point(header, netlist, search_folder, supply, SEARCH_MV * 1e-3, tones, periods)
 
     jobs = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -50,7 +50,8 @@ def sweep(levels, workers=WORKERS):
                     continue
                 point_folder = folder / f"{case}_{level:g}mv"
                 point_folder.mkdir(exist_ok=True)
-                jobs[case, level] = pool.submit(fixed_point, header, cells, point_folder, "tone", vcont, level * 1e-3)
+                jobs[case, level] = pool.submit(fixed_point, header, cells, point_folder, "tone", vcont, level * 1e-3,
+                                                tones, periods)
     results = {key: job.result() for key, job in jobs.items()}
     if SEARCH_MV in levels:
         results["inj", SEARCH_MV] = found
@@ -94,16 +95,17 @@ def main(argv=None):
 
     # A closer tone pair moves the difference tone, which the injection path
     # must pass as well as the 10 MHz one.
+    tones, periods = iip3.TONES, iip3.PERIODS
     if args.upper_mhz is not None:
-        if not iip3.TONES[0] / 1e6 < args.upper_mhz < 2 * iip3.TONES[0] / 1e6:
+        if not tones[0] / 1e6 < args.upper_mhz < 2 * tones[0] / 1e6:
             raise BenchError(f"an upper tone of {args.upper_mhz:g} MHz is outside 100 to 200 MHz")
-        iip3.TONES = (iip3.TONES[0], args.upper_mhz * 1e6)
-        iip3.PERIODS = whole_periods(iip3.TONES)
-    table = sweep(levels)
+        tones = (tones[0], args.upper_mhz * 1e6)
+        periods = whole_periods(tones)
+    table = sweep(levels, tones, periods)
     values = figures(table, levels)
     values["op_fallbacks"] = iip3.fallbacks()
     _, _, folder, _ = environment()
-    record = {"levels_mv": levels, "settle_s": iip3.SETTLE, "tones_hz": list(iip3.TONES), **table}
+    record = {"levels_mv": levels, "settle_s": iip3.SETTLE, "tones_hz": list(tones), "periods": periods, **table}
     (folder / "linearity.json").write_text(json.dumps(record, indent=1))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -62,3 +62,12 @@ def test_window_that_cannot_hold_whole_periods_fails():
     from echela.linearity import whole_periods
     with pytest.raises(BenchError, match="whole periods"):
         whole_periods((100e6, 100.7e6), most=5)
+
+
+def test_deck_takes_the_tone_pair_and_window_it_is_given():
+    from echela import iip3
+    text = iip3.deck("header.spice", "cells.spice", "1.1", False, "tone.raw", tones=(100e6, 103e6), periods=3)
+    assert "sin({vicm} 0.02 1.03e+08)" in text
+    stop = float(next(line.split()[2] for line in text.splitlines() if line.startswith("tran ")))
+    assert stop == pytest.approx(iip3.SETTLE + 3 / 3e6 + 2 * iip3.STEP)
+    assert iip3.TONES == (100e6, 110e6)
