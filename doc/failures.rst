@@ -468,6 +468,33 @@ near 0.35 MHz. The same bench then gave 291 ns at ss and 296 ns at tt and
 ff. The shorter Rbt turns the injection by a few degrees at the difference
 tone and cost about 1 dB of cancellation at ss and 0.4 dB at ff.
 
+F34 The narrower followers broke the wake-up at ss with low passives
+--------------------------------------------------------------------
+
+The corner crossings' wake bench at ss, 1.62 V, -40 C with low passives
+gave 1243 ns, and its cc bench put the gates 363 mV low when fast opened
+(``signoff sim doc/crossings/crossings.toml wake --corner ss_low_passives
+--schematic``). The tracking design gave 293 ns there. The 25 um followers
+put a_p lower, so each Cc needs more charge, while the fast buffers' pulse
+from RDLY and CDLY shrinks with low passives. RDLY at 100, 120 and 140 um
+gave 472, 292 and 294 ns there, but 120 um gave 475 ns at ff with high
+passives and 140 um 486 ns at ss, because the longer pulse then overlaps
+fast's opening. RDLY stays at 70 um and the case stands in the pending
+list (crossing_wake). A pulse that does not follow the passives, such as a
+count from the sequencer, is the likely fix.
+
+F35 The CMFB lost its loop at ff, 1.62 V and -40 C
+--------------------------------------------------
+
+At that crossing, added with this design, the pMOS sources turned off,
+the CMFB had no loop gain and the output common mode sat 17.7 mV over vocm
+(``signoff sim doc/crossings/crossings.toml cmfb --corner
+ff_low_supply_cold --schematic``). MNOC, a 0.15 um mirror at a far larger
+Vds than its diode MNTR, gives more than its ratio of the tail when cold,
+so RL takes all of each side's current. A cascode on MNOC or a longer
+mirror was not run. The case stands in the pending list
+(crossing_cmfb_cold).
+
 2 Benches and tools
 ===================
 
@@ -568,4 +595,19 @@ test_second_hang_of_a_step_fails: the stand-in's child had been sent
 SIGTERM with its process group but had not yet ended when the test read
 its state. The tests now poll the child's state up to 100 times, 50 ms
 apart, before they call it alive. The flow bench itself was not changed.
+
+F36 The close tone pair read leakage as IM3
+-------------------------------------------
+
+The first run of the level sweep at 100 and 103 MHz gave an IM3 of 66 uV
+at 10 mV per tone with and without Cinj, an IIP3 of 243 mV, while 40 mV
+gave 191 uV, far from the cube (``signoff sim signoff/vga.toml
+linearity_close --corner tt --schematic``). The window held four periods
+of the 3 MHz difference tone, 133.3 periods of the 100 MHz tone, so the
+tone leaked into the IM3 bins. Before that, the run had also stopped with
+the window's end a rounding error past the last time point. The window
+now holds the fewest difference-tone periods that contain whole periods of
+both tones (three here), the run goes two steps past it, and tests cover
+both. The same run then gave 1.16 and 77.3 uV at 10 and 40 mV, which
+scale as the cube.
 
