@@ -135,9 +135,9 @@ configuration in `signoff/`, then the open rows):
 make check
 ```
 
-`make typical` took 6.0 minutes of wall time and 21 CPU-minutes on a fresh
-clone of an earlier design, since its iip3 bench also runs the ten
-mismatch samples, and was not timed again. `signoff` runs corners and
+`make typical` took 7.3 minutes of wall time and 24.1 CPU-minutes on a
+fresh clone of e600151 with an empty HOME, since its iip3 bench also runs
+the ten mismatch samples. `signoff` runs corners and
 mismatch samples side by side on every core. A whole `bash .ci/run`
 (`make check`) on a fresh clone of 79bfd4c, with an empty HOME and no
 TERM, took 23.5 minutes of wall time and 109.8 minutes of CPU on 8 cores,
