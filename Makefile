@@ -129,25 +129,25 @@ linearity: all
 	done
 	$(PYTHON) doc/tools/linearity_plot.py build/linearity doc/linearity.png
 
+# $(1): a bench run on the schematic at each corner, its JSON record
+# copied to build/$(1), and its tables written by echela/$(1).py
+define corner_records
+	@mkdir -p build/$(1)
+	@for corner in $(CORNERS); do \
+	    echo "==== $(1) ($$corner, schematic)"; \
+	    $(SIGNOFF) sim signoff/vga.toml $(1) --corner $$corner --schematic -j $(2) || exit 1; \
+	    cp build/signoff/vga.sim.$(1)/spec/$(1)/$$corner/$(1).json build/$(1)/$$corner.json; \
+	done
+	$(PYTHON) -m echela.$(1) --tables build/$(1) > build/$(1)/tables.rst
+endef
+
 # IM3 budget at 12 dB: attenuator, core and injection apart, outside CI
 budget: all
-	@mkdir -p build/budget
-	@for corner in $(CORNERS); do \
-	    echo "==== budget ($$corner, schematic)"; \
-	    $(SIGNOFF) sim signoff/vga.toml budget --corner $$corner --schematic -j 2 || exit 1; \
-	    cp build/signoff/vga.sim.budget/spec/budget/$$corner/budget.json build/budget/$$corner.json; \
-	done
-	$(PYTHON) -m echela.budget --tables build/budget > build/budget/tables.rst
+	$(call corner_records,budget,2)
 
 # first-order laws of the cancellation at 12 dB, outside CI
 laws: all
-	@mkdir -p build/laws
-	@for corner in $(CORNERS); do \
-	    echo "==== laws ($$corner, schematic)"; \
-	    $(SIGNOFF) sim signoff/vga.toml laws --corner $$corner --schematic -j 1 || exit 1; \
-	    cp build/signoff/vga.sim.laws/spec/laws/$$corner/laws.json build/laws/$$corner.json; \
-	done
-	$(PYTHON) -m echela.laws --tables build/laws > build/laws/tables.rst
+	$(call corner_records,laws,1)
 
 # the injection over the ten mismatch samples at tt, each against its own
 # draw with Cinj's vtail plates on vss, outside CI

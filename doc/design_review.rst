@@ -86,7 +86,7 @@ or test that covers it, and its status in this cut.
      - moderate
      - Strap that is its net's sole connection, two-tone cubic for the model, negative margin printed for a loop of the wrong sign.
      - faults check
-     - built: swapped OTA inputs print -180 degrees and fail cmfb_pm; the cas_p trunk left out of the layout script fails LVS; ready raised one count early fails seq_bench; RREP drawn ten times long takes the output common mode to 0.60 V at ff, where the constant-gm reference gives the tail its largest current, and the model's IIP3 at 12 dB there under 250 mV (vocm_resistor, judged by model_iip3_own; it was judged at ss until the tail reference made ss the corner of least tail current)
+     - built: swapped OTA inputs print -180 degrees and fail cmfb_pm; the cas_p trunk left out of the layout script fails LVS; ready raised one count early fails seq_bench; RREP drawn a tenth of its length takes the output common mode to 1.41 V at ss against 1.08 V (cmfb bench at ss on a patched copy, core extracted), the pMOS sources to the edge of triode, and the model's IIP3 at 12 dB there under 250 mV (vocm_resistor, judged by model_iip3_own at ss; before the tracking design the fault drew RREP ten times long and was judged at ff)
    * - R10
      - Switching off on the raw en lets several flops resolve one edge differently, and a re-enable then gets a short fast phase.
      - moderate

@@ -98,16 +98,21 @@ def chain_record(path):
     }
 
 
-def core_record(path, tones):
-    """Output IM3 of the core under the ideal drive, checked against the tones asked for."""
-    plot = read_plot(path)
-    time = plot["time"]
+def driven_gate(plot, path, tones):
+    """The gate difference and its tones under the ideal drive, checked against the tones asked for."""
     gate = vector(plot, PREFIX + "g_p") - vector(plot, PREFIX + "g_n")
-    driven = phasors(time, gate, iip3.TONES)
+    driven = phasors(plot["time"], gate, iip3.TONES)
     for asked, got in zip(tones, driven):
         if abs(got - asked) > DRIVE_TOLERANCE * abs(asked):
             raise BenchError(f"{path.name}: the gate drive is {got:.4g} V, not {asked:.4g} V")
-    record = parts(time, gate, vector(plot, "dout"))
+    return gate, driven
+
+
+def core_record(path, tones):
+    """Output IM3 of the core under the ideal drive."""
+    plot = read_plot(path)
+    gate, driven = driven_gate(plot, path, tones)
+    record = parts(plot["time"], gate, vector(plot, "dout"))
     record["gate_tones"] = [pair(value) for value in driven]
     return record
 
@@ -178,23 +183,31 @@ def held_control(text):
 
 
 # ---- runs -----------------------------------------------------------------
-def chain_point(header, netlist, folder, vcont, level):
+def tone_run(header, netlist, folder, vcont, level, save):
+    """One two-tone run at a given vcont, saving `save`; the path of its raw file."""
     folder.mkdir(exist_ok=True)
-    text = iip3.deck(header, netlist, f"{vcont:.9g}", False, "tone.raw", tone=level * 1e-3, save=CHAIN_SAVE)
+    text = iip3.deck(header, netlist, f"{vcont:.9g}", False, "tone.raw", tone=level * 1e-3, save=save)
     iip3.run(folder, "tone", text)
-    return chain_record(folder / "tone.raw")
+    return folder / "tone.raw"
+
+
+def driven_netlist(cells, folder, gates):
+    """The core alone in `cells`, driven at the gate tones of the chain record `gates`: its path and the tones."""
+    folder.mkdir(exist_ok=True)
+    tones = [number(value) for value in gates["gate_tones"]]
+    netlist = folder / "cells_core.spice"
+    netlist.write_text(driven_core(cells, tones, gates["gate_dc"]))
+    return netlist, tones
+
+
+def chain_point(header, netlist, folder, vcont, level):
+    return chain_record(tone_run(header, netlist, folder, vcont, level, CHAIN_SAVE))
 
 
 def core_point(header, cells, folder, vcont, level, chain):
     """The core alone, driven as the chain's gates were in `chain` (a future)."""
-    folder.mkdir(exist_ok=True)
-    gates = chain.result()
-    tones = [number(value) for value in gates["gate_tones"]]
-    netlist = folder / "cells_core.spice"
-    netlist.write_text(driven_core(cells, tones, gates["gate_dc"]))
-    text = iip3.deck(header, netlist, f"{vcont:.9g}", False, "tone.raw", tone=level * 1e-3, save=CORE_SAVE)
-    iip3.run(folder, "tone", text)
-    return core_record(folder / "tone.raw", tones)
+    netlist, tones = driven_netlist(cells, folder, chain.result())
+    return core_record(tone_run(header, netlist, folder, vcont, level, CORE_SAVE), tones)
 
 
 def measure(levels, workers=WORKERS):
@@ -307,12 +320,13 @@ def list_table(intro, header, rows):
     return "\n".join(lines) + "\n"
 
 
-def load(folder):
+def load(folder, bench="budget"):
+    """The records of `bench` at every corner, from folder/<corner>.json."""
     records = {}
     for corner in CORNERS:
         path = Path(folder) / f"{corner}.json"
         if not path.is_file():
-            raise BenchError(f"{path} is missing: run the budget bench at {corner}")
+            raise BenchError(f"{path} is missing: run the {bench} bench at {corner}")
         records[corner] = json.loads(path.read_text())
     return records
 

@@ -10,13 +10,12 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from . import iip3
-from .budget import (CORNERS, WORKERS, list_table, number, pair, parts, phasors, read_plot, subcircuit,
-                     driven_core, vector)
+from .budget import (WORKERS, driven_gate, driven_netlist, list_table, load, number, pair, parts, phasors, read_plot,
+                     subcircuit, tone_run, vector)
 from .iip3 import BenchError, environment, printed, search_point, without_injection
 from .raw import RawError
 
@@ -294,11 +293,7 @@ def driven_record(path, tones, held):
     """IM3 of the core under the ideal drive, of dout or of the pair's held currents."""
     plot = read_plot(path)
     time = plot["time"]
-    gate = vector(plot, PREFIX + "g_p") - vector(plot, PREFIX + "g_n")
-    driven = phasors(time, gate, iip3.TONES)
-    for asked, got in zip(tones, driven):
-        if abs(got - asked) > 0.01 * abs(asked):
-            raise BenchError(f"{path.name}: the gate drive is {got:.4g} V, not {asked:.4g} V")
+    gate, driven = driven_gate(plot, path, tones)
     if held:
         signal = branch(plot, READS[0], path) - branch(plot, READS[1], path)
     else:
@@ -312,23 +307,14 @@ def driven_record(path, tones, held):
 
 # ---- runs -----------------------------------------------------------------
 def chain_point(header, netlist, folder, vcont, level):
-    folder.mkdir(exist_ok=True)
-    text = iip3.deck(header, netlist, f"{vcont:.9g}", False, "tone.raw", tone=level * 1e-3, save=CHAIN_SAVE)
-    iip3.run(folder, "tone", text)
-    return chain_record(folder / "tone.raw")
+    return chain_record(tone_run(header, netlist, folder, vcont, level, CHAIN_SAVE))
 
 
 def core_point(header, cells, folder, vcont, level, chain, held):
     """The core alone in `cells` (a future of its text), driven as the chain's gates were in `chain`."""
-    folder.mkdir(exist_ok=True)
-    gates = chain.result()
-    tones = [number(value) for value in gates["gate_tones"]]
-    netlist = folder / "cells_core.spice"
-    netlist.write_text(driven_core(cells.result(), tones, gates["gate_dc"]))
+    netlist, tones = driven_netlist(cells.result(), folder, chain.result())
     save = HELD_SAVE if held else CORE_SAVE
-    text = iip3.deck(header, netlist, f"{vcont:.9g}", False, "tone.raw", tone=level * 1e-3, save=save)
-    iip3.run(folder, "tone", text)
-    return driven_record(folder / "tone.raw", tones, held)
+    return driven_record(tone_run(header, netlist, folder, vcont, level, save), tones, held)
 
 
 def variant_text(base, point, kind):
@@ -534,16 +520,6 @@ def figures(record):
 
 
 # ---- tables for the linearity document ------------------------------------
-def load(folder):
-    records = {}
-    for corner in CORNERS:
-        path = Path(folder) / f"{corner}.json"
-        if not path.is_file():
-            raise BenchError(f"{path} is missing: run the laws bench at {corner}")
-        records[corner] = json.loads(path.read_text())
-    return records
-
-
 SPLIT = (
     ("core", "core alone"),
     ("linear", "core alone, pMOS sources linear"),
@@ -661,7 +637,7 @@ def main(argv=None):
     parser.add_argument("--tables", metavar="FOLDER", help="print the document's tables from tt.json, ss.json and ff.json")
     args = parser.parse_args(argv)
     if args.tables:
-        print(tables(load(args.tables)))
+        print(tables(load(args.tables, "laws")))
         return 0
     record = measure(LEVELS_MV)
     _, _, folder, _ = environment()
