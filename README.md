@@ -146,8 +146,14 @@ same design were running on the machine during that run, so its wall
 time is longer, and its CPU time somewhat higher, than on an idle machine.
 A second clean-clone run of f90b257, which changed only documents, plots,
 model tables and the pending list's text, was green on the idle machine in
-20.9 minutes of wall time and 107.5 CPU-minutes. About 60 minutes can be
-expected on 2 cores.
+20.9 minutes of wall time and 107.5 CPU-minutes. Two later clean-clone
+runs made the same benches: 23c6ecb took 15.6 minutes of wall time and
+83.5 CPU-minutes, and a05254c (which shared code between two benches
+that CI does not run) took 24.4 minutes and 113.1 CPU-minutes. In both
+runs no other job was using the machine. The CPU time of the same work thus
+varies by about a third from run to run on this virtual machine, and the
+largest figure seen is 7 minutes under the budget. About 60 minutes can
+be expected on 2 cores.
 
 The CPU time of each bench over the corners and samples that its rows name
 is given below, measured as the user and system time of `signoff sim
