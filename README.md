@@ -146,13 +146,16 @@ same design were running on the machine during that run, so its wall
 time is longer, and its CPU time somewhat higher, than on an idle machine.
 A second clean-clone run of f90b257, which changed only documents, plots,
 model tables and the pending list's text, was green on the idle machine in
-20.9 minutes of wall time and 107.5 CPU-minutes. Two later clean-clone
-runs made the same benches: 23c6ecb took 15.6 minutes of wall time and
-83.5 CPU-minutes, and a05254c (which shared code between two benches
-that CI does not run) took 24.4 minutes and 113.1 CPU-minutes. In both
-runs no other job was using the machine. The CPU time of the same work thus
-varies by about a third from run to run on this virtual machine, and the
-largest figure seen is 7 minutes under the budget. About 60 minutes can
+20.9 minutes of wall time and 107.5 CPU-minutes. Three later clean-clone
+runs made the same benches, with no other job using the machine:
+
+- 23c6ecb took 15.6 minutes of wall time and 83.5 CPU-minutes.
+- a05254c, which shared code between two benches that CI does not run, took 24.4 minutes and 113.1 CPU-minutes.
+- 297b75c, which changed only this README, took 26.6 minutes and 145.4 CPU-minutes.
+
+The CPU time of the same work thus varies by up to 1.7 times from run
+to run on this virtual machine. The last run is over the plan's budget,
+so the budget stands open in the pending list (`ci_cpu_budget`). About 60 minutes can
 be expected on 2 cores.
 
 The CPU time of each bench over the corners and samples that its rows name
@@ -184,9 +187,11 @@ corner and the seq bench.
 
 The iip3 bench (30.6 against 30 minutes) and the model bench with its
 fault (about 48 against 40) are over their own budgets, measured on the
-loaded machine. The whole run stays within 120 CPU-minutes because the
-wake bench, vga_schematic and the drawn-leaf configuration use under a
-third of theirs.
+loaded machine. The wake bench, vga_schematic and the drawn-leaf
+configuration use under a third of theirs, so the benches' sum stays under
+120 CPU-minutes on a run like the one measured here. The same work takes
+more CPU time on some runs of this virtual machine, and one clean-clone
+run went over the budget (above).
 
 Design-time runs that CI does not make are listed below.
 
