@@ -619,7 +619,7 @@ Three clean-clone runs of ``bash .ci/run`` made the same benches, with no
 other job on the machine (23c6ecb, a05254c and 297b75c). They took 83.5,
 113.1 and 145.4 CPU-minutes, against the plan's 120. The spec stage alone
 took 626 s of wall time in the second run and 940 s in the third, and the
-guest counted under 20 s of steal time. So the cause lies outside the
+guest counted under 20 s of steal time over both. So the cause lies outside the
 benches' work, which is fixed in count and seed. The iip3 bench (30.6
 against 30 CPU-minutes) and the model bench with its fault (about 48
 against 40) are already over their own budgets, so they leave no margin
