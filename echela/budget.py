@@ -16,7 +16,7 @@ import numpy as np
 from . import iip3
 from .iip3 import BenchError, environment, search_point, without_injection
 from .raw import RawError, read_raw
-from .spectrum import im3_parts, tone_phasor, uniform_window
+from .spectrum import im3_parts, tone_phasor, uniform_window, window_points
 
 LEVELS_MV = (40, 10)
 SEARCH_MV = 40
@@ -38,10 +38,8 @@ DRIVE_TOLERANCE = 0.01
 # ---- measurement ----------------------------------------------------------
 def phasors(time, signal, frequencies, start=iip3.SETTLE, periods=iip3.PERIODS):
     """Complex peak amplitudes (cosine phase, time origin at 0) over whole periods of the tone spacing."""
-    tones = sorted(iip3.TONES)
-    spacing = tones[1] - tones[0]
-    points = int(np.ceil(16 * (2 * tones[1] - tones[0]) / spacing)) * periods
-    grid, sampled = uniform_window(time, signal, start, periods / spacing, points)
+    low, high = sorted(iip3.TONES)
+    grid, sampled = uniform_window(time, signal, start, periods / (high - low), window_points(low, high, periods))
     return [complex(tone_phasor(grid, sampled, frequency)) for frequency in frequencies]
 
 

@@ -92,11 +92,15 @@ def bisection(supply, steps):
     ]
 
 
+def stop_time(settle, tones, periods, step):
+    """The end of a two-tone run: two steps past its window, so that rounding never ends the run inside it."""
+    return settle + periods / abs(tones[1] - tones[0]) + 2 * step
+
+
 def deck(header, netlist, vcont_text, search, raw_name, supply=1.8, tone=TONE_PEAK, before_tran=(), save=("dout", "din"), step=STEP, settle=SETTLE,
          tones=TONES, periods=PERIODS):
     """One ngspice deck: search vcont (or take it as given), then the two-tone run."""
-    # two steps past the window, so that rounding never ends the run inside it
-    stop = settle + periods / abs(tones[1] - tones[0]) + 2 * step
+    stop = stop_time(settle, tones, periods, step)
     half = tone / 2
     lines = [
         "Echela VGA two-tone IIP3 at 12 dB",

@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import iip3
 from .iip3 import BenchError, environment, fixed_point, search_point, without_injection
+from .spectrum import whole_periods
 
 LEVELS_MV = (5, 10, 20, 40, 60)
 SEARCH_MV = 40
@@ -21,16 +22,6 @@ def slope(points, low, high):
     """IM3 growth in dB per dB of tone level between two levels."""
     rise = 20 * math.log10(points[high]["im3"] / points[low]["im3"])
     return rise / (20 * math.log10(points[high]["tone"] / points[low]["tone"]))
-
-
-def whole_periods(tones, least=3, most=12):
-    """The fewest difference-tone periods, from `least`, that hold whole periods of both tones."""
-    spacing = abs(tones[1] - tones[0])
-    for periods in range(least, most + 1):
-        cycles = [frequency * periods / spacing for frequency in tones]
-        if all(abs(count - round(count)) < 1e-6 for count in cycles):
-            return periods
-    raise BenchError(f"no window of {least} to {most} difference-tone periods holds whole periods of both tones")
 
 
 def sweep(levels, tones=iip3.TONES, periods=iip3.PERIODS, workers=WORKERS):
@@ -100,7 +91,10 @@ def main(argv=None):
         if not tones[0] / 1e6 < args.upper_mhz < 2 * tones[0] / 1e6:
             raise BenchError(f"an upper tone of {args.upper_mhz:g} MHz is outside 100 to 200 MHz")
         tones = (tones[0], args.upper_mhz * 1e6)
-        periods = whole_periods(tones)
+        try:
+            periods = whole_periods(tones)
+        except ValueError as error:
+            raise BenchError(str(error)) from None
     table = sweep(levels, tones, periods)
     values = figures(table, levels)
     values["op_fallbacks"] = iip3.fallbacks()

@@ -303,7 +303,7 @@ def model_deck(table, corner, title, control, supply, tone=iip3.TONE_PEAK):
 
 
 def model_tone_lines(raw_name):
-    stop = MODEL_SETTLE + iip3.PERIODS / abs(iip3.TONES[1] - iip3.TONES[0])
+    stop = iip3.stop_time(MODEL_SETTLE, iip3.TONES, iip3.PERIODS, iip3.STEP)
     return [f"tran {iip3.STEP:g} {stop:g} 0 {iip3.STEP:g}", f"write {raw_name} dout din"]
 
 

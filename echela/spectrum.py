@@ -51,6 +51,25 @@ def uniform_window(time, signal, start, length, points):
     return grid, np.interp(grid, time, signal)
 
 
+def holds_whole_periods(tones, periods):
+    """True where `periods` difference-tone periods hold whole periods of both tones."""
+    spacing = abs(tones[1] - tones[0])
+    return all(abs(count - round(count)) < 1e-6 for count in (frequency * periods / spacing for frequency in tones))
+
+
+def whole_periods(tones, least=3, most=12):
+    """The fewest difference-tone periods, from `least`, that hold whole periods of both tones."""
+    for periods in range(least, most + 1):
+        if holds_whole_periods(tones, periods):
+            return periods
+    raise ValueError(f"no window of {least} to {most} difference-tone periods holds whole periods of both tones")
+
+
+def window_points(low, high, periods):
+    """Samples for a window of `periods` difference-tone periods: 16 per period of the upper IM3 product."""
+    return max(64, int(np.ceil(16 * (2 * high - low) / (high - low)))) * int(periods)
+
+
 def _window(time, vin, vout, f1, f2, start, periods, points_per_period):
     low, high = sorted((float(f1), float(f2)))
     difference = high - low
@@ -58,8 +77,11 @@ def _window(time, vin, vout, f1, f2, start, periods, points_per_period):
         raise ValueError("the two tones must differ")
     if periods < 1 or int(periods) != periods:
         raise ValueError("periods must be a whole number")
+    # a tone cut off inside the window leaks into the IM3 bins
+    if not holds_whole_periods((low, high), periods):
+        raise ValueError(f"{periods} difference-tone periods do not hold whole periods of {low:.6g} and {high:.6g} Hz")
     length = periods / difference
-    points = int(points_per_period or max(64, int(np.ceil(16 * (2 * high - low) / difference)))) * int(periods)
+    points = int(points_per_period) * int(periods) if points_per_period else window_points(low, high, periods)
     grid, sampled_in = uniform_window(time, vin, start, length, points)
     _, sampled_out = uniform_window(time, vout, start, length, points)
     return low, high, grid, sampled_in, sampled_out

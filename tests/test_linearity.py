@@ -51,17 +51,24 @@ def test_upper_tone_outside_its_range_fails(monkeypatch):
 
 
 def test_window_holds_whole_periods_of_both_tones():
-    from echela.linearity import whole_periods
+    from echela.spectrum import whole_periods
     assert whole_periods((100e6, 103e6)) == 3
     assert whole_periods((100e6, 107e6)) == 7
     assert whole_periods((107e6, 100e6)) == 7
 
 
 def test_window_that_cannot_hold_whole_periods_fails():
-    from echela.iip3 import BenchError
-    from echela.linearity import whole_periods
-    with pytest.raises(BenchError, match="whole periods"):
+    from echela.spectrum import whole_periods
+    with pytest.raises(ValueError, match="whole periods"):
         whole_periods((100e6, 100.7e6), most=5)
+
+
+# 1.3 MHz apart: whole periods of 100 MHz need 13 periods of the spacing, past the 12 allowed
+def test_upper_tone_without_a_whole_period_window_fails():
+    from echela import linearity
+    from echela.iip3 import BenchError
+    with pytest.raises(BenchError, match="whole periods"):
+        linearity.main(["--upper-mhz", "101.3"])
 
 
 def test_deck_takes_the_tone_pair_and_window_it_is_given():

@@ -119,3 +119,11 @@ def test_parts_window_outside_run_raises():
     time, vin, vout = record(F1, F2, lambda x: x)
     with pytest.raises(ValueError, match="outside the run"):
         im3_parts(time, vin, vout, F1, F2, start=300e-9)
+
+
+def test_window_cutting_a_tone_raises():
+    # 100 and 103 MHz: four periods of 3 MHz hold 133.3 periods of 100 MHz
+    time, vin, vout = record(100e6, 103e6, lambda x: x, length=1.5e-6)
+    with pytest.raises(ValueError, match="whole periods"):
+        two_tone(time, vin, vout, 100e6, 103e6, start=100e-9, periods=4)
+    assert two_tone(time, vin, vout, 100e6, 103e6, start=100e-9, periods=3).gain == pytest.approx(1.0, rel=1e-3)
